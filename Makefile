@@ -7,9 +7,9 @@ BUILD := build
 CELLS := elba_ota elba_bias elba_trimdac elba_fbnet
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist rtl demo test results crossings clean
+.PHONY: all netlist layout layout-plot rtl demo test results crossings clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 include rtl/build.mk
 
@@ -22,6 +22,27 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o ../$(BUILD)/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# OTA core: GDS, and the extraction that the benches simulate
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(BUILD)/layout/elba_ota.spice
+
+$(BUILD)/layout/elba_ota.gds: layout/elba_ota.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# signoff's own extraction, with its net names, then its parallel fingers merged
+$(BUILD)/extracted/elba_ota.spice: $(BUILD)/layout/elba_ota.gds $(BUILD)/netlist/elba_ota.spice
+	signoff extract signoff/elba_ota.toml elba_ota
+
+$(BUILD)/layout/elba_ota.spice: $(BUILD)/extracted/elba_ota.spice elba/extracted_netlist.py
+	$(PYTHON) -m elba.extracted_netlist $< $(BUILD)/netlist/elba_ota.spice elba_ota $@
+
+# picture of the drawn OTA for the README; needs KLayout's Python module
+PYTHON_EXE ?= python3
+layout-plot: $(BUILD)/layout/elba_ota.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) -m elba.plot_layout $< doc/plots/ota_layout.png
 
 # whole circuit at the typical corner: calibration code, time to READY, offset and output
 demo: all

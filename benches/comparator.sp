@@ -10,9 +10,17 @@ vrail rail 0 {vrail}
 vin rail inpx 0
 
 * the core with its inverting gate brought out, and a planted input between it and node A
-xdut vdd 0 inp inn ref out ibias en g1 g0 cal t6 t5 t4 t3 t2 t1 t0 sign_n
+xdut vdd 0 inp inn ref out ibias clk en g1 g0 cal t6 t5 t4 t3 t2 t1 t0 sign_n
 + ota_out otao ota_inn a bg bg elba_core_open
-vplant ota_inn a dc 0
+vplant ota_inn step dc 0
+
+* calibration clock, low for the DC sweeps; one trial of the search starts at each rising edge
+vclk clks 0 pulse(0 {vdd} 5u 5n 5n 2.495u 5u)
+xbclk clks 0 0 vb vb clk sky130_fd_sc_hd__buf_2
+
+* a large input for a whole bit, then a third of an LSB the other way past the trip
+.param direction=1
+vstep step a pwl(0 0 0.5u {-4m * direction} 5u {-4m * direction} 5.01u {40u * direction})
 
 * the OTA's output on what it drives, or cut off from it (tie = 1G) for its unloaded balance in use
 .param tie=1m
@@ -44,6 +52,36 @@ echo comparator_trip_uv = $&trip_uv
 echo comparator_balance_uv = $&balance_uv
 echo comparator_residual_uv = $&residual
 echo comparator_gain_db = $&gain_db
+
+* Recovery: the sign read at the 10 us edge must already follow the small input set at 5 us.
+* The figure is the time from that edge to the last flip of the sign, or a whole period if the
+* sign is still wrong when it is read.
+set trip_v = $&trip
+set recovery_up = 5
+set recovery_down = 5
+alter vplant dc = $trip_v
+tran 20n 10.2u
+meas tran before find v(sign_n) at = 4.99u
+meas tran after find v(sign_n) at = 9.99u
+if abs(after - before) > $threshold
+  meas tran last when v(sign_n) = $threshold cross = LAST from = 4.99u to = 9.99u
+  let recovery = 1e6 * (last - 5e-6)
+  set recovery_up = $&recovery
+end
+alterparam direction = -1
+reset
+alter vplant dc = $trip_v
+tran 20n 10.2u
+meas tran before find v(sign_n) at = 4.99u
+meas tran after find v(sign_n) at = 9.99u
+if abs(after - before) > $threshold
+  meas tran last when v(sign_n) = $threshold cross = LAST from = 4.99u to = 9.99u
+  let recovery = 1e6 * (last - 5e-6)
+  set recovery_down = $&recovery
+end
+echo comparator_recovery_up_us = $recovery_up
+echo comparator_recovery_down_us = $recovery_down
+alterparam direction = 1
 
 * In use at the same code the half-unit cell sits on AUXP. The unloaded balance is taken in use
 * too, with the OTA cut off from the network, so the half unit drops out of the difference. B

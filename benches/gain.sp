@@ -8,7 +8,7 @@
 
 vdd vdd 0 {vdd}
 vrail rail 0 {rail_level}
-xdut vdd 0 inp inn ref out ibias en g1 g0 cal t6 t5 t4 t3 t2 t1 t0 sign_n elba_core
+xdut vdd 0 inp inn ref out ibias 0 en g1 g0 cal t6 t5 t4 t3 t2 t1 t0 sign_n elba_core
 vin rail inpx 0
 
 .control

@@ -12,7 +12,7 @@ vrail rail 0 {rail_level}
 vin rail inpx 0
 
 * Middlebrook probe between the OTA output and what it drives, and a balanced source across the gates
-xdut vdd 0 inp inn ref out ibias en g1 g0 cal t6 t5 t4 t3 t2 t1 t0 sign_n
+xdut vdd 0 inp inn ref out ibias 0 en g1 g0 cal t6 t5 t4 t3 t2 t1 t0 sign_n
 + otao_drive otao ota_inn a ota_inp bg elba_core_open
 vprobe otao otao_drive dc 0 ac {probe_v}
 iprobe 0 otao_drive dc 0 ac {probe_i}

@@ -22,7 +22,7 @@ xrap auxp rail 0 sky130_fd_pr__res_high_po_5p73 l=16.5 mult=1
 xran auxn rail 0 sky130_fd_pr__res_high_po_5p73 l=16.5 mult=1
 
 * follower, loaded as at gain 64: the network (65 units to REF) and the sign reader
-xdut vdd 0 inp otao auxp auxn otao nbias pbias pcas low high elba_ota
+xdut vdd 0 inp otao auxp auxn otao nbias pbias pcas low high low high elba_ota
 vref ref 0 0.9
 xload otao ref 0 sky130_fd_pr__res_high_po_5p73 l={65*16.5} mult=1
 xsign otao low 0 0 vdd vdd sign_n sky130_fd_sc_hd__nand2_1

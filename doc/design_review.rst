@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ELBA was reviewed by reading before any circuit was drawn, and a second reading found three more cases. The first cut was then reviewed as a whole circuit (E1 to E12), the OTA revised for it was read once more (R1 to R5), and the OTA mended for R1 a third time (F1 to F5). Each finding below keeps its failing case, its severity, the fix now in the design, and the test or run in this project that shows the fix, with its state. Figures are from the schematic and name the run that made them: "CI run" is the `signoff run signoff/elba.toml` of the README's results table, "crossings" is `make crossings` (doc/crossings.md), and "sim" is a `signoff sim signoff/elba.toml BENCH` at the corner given, with no mismatch draw.
+The plan of ELBA was reviewed by reading before any circuit was drawn, and a second reading found three more cases. The first cut was then reviewed as a whole circuit (E1 to E12), the OTA revised for it was read once more (R1 to R5), and the OTA mended for R1 a third time (F1 to F5). Each finding below keeps its failing case, its severity, the fix now in the design, and the test or run in this project that shows the fix, with its state. Figures name the run that made them. Up to the review of the mended OTA they are from the schematic, and "CI run" there is the clean-clone `.ci/run` of commit 535e287, whose `signoff run signoff/elba.toml` then filled the README's results table. "Crossings" is `make crossings` (doc/crossings.md, schematic), and "sim" is a `signoff sim signoff/elba.toml BENCH` at the corner given, with no mismatch draw. The section on the drawn core quotes the whole sign-off run with the OTA extracted, which now fills the README's table.
 
 First review
 ------------
@@ -32,8 +32,8 @@ First review
      - At 110 C the pair's gm falls and the MIM is 11.5% high, so f_u/65 lands just above 500 kHz.
      - serious
      - Pair tail about 280 uA, Cc sized for the ss_hot bandwidth.
-     - ac bench at every corner (bandwidth_g64); extracted core in the second step.
-     - met on the schematic, 1050 kHz at ss_hot, the worst corner (CI run). The extracted figure comes with the layout (pending).
+     - ac bench at every corner (bandwidth_g64), on the extracted core.
+     - met on the extracted core, 949 kHz at ss_hot, the worst corner (see the drawn core below); 1050 kHz on the schematic (CI run).
    * - D4 The SAR residual is one-sided
      - Keeping the last positive code leaves a residual in [-1, 0) LSB, up to 160 uV.
      - serious
@@ -153,7 +153,7 @@ The first cut's review (E1 to E12) read the whole circuit at every corner and fo
    * - E2 The mirror pole sits near f_u
      - M3 and M4 are short (90/0.25), and the pair's smaller gate area (480/3) with more Vds at low supply keeps M2's Cgd off MIR (R1).
      - The loop bench prints mirror_pole_ratio (the mirror pole over the OTA's open-loop f_u with its real load) at both rail ends at every corner.
-     - met, 5.83 to 6.63 at the five corners (CI run), 5.24 at the worst crossing (crossings).
+     - met on the extracted core, 4.33 at ff_hot to 5.59 (see the drawn core below); 5.83 to 6.63 on the schematic (CI run), 5.24 at the worst crossing (crossings).
    * - E3 Full scale is lost at 1.62 V
      - M6 is a wide standard-Vt device (6000/0.5 at 450 uA) with a Vdsat under 0.1 V at full scale. The gain bench takes its slope from 1/8 of full scale to full scale (64 mV at gain 8, 8 mV at gain 64).
      - gain rows at every corner and over 20 draws; fullscale_error_g8 and fullscale_error_g64 (own rows, 0.5 %) at both rail ends.
@@ -265,15 +265,15 @@ The OTA sized for R1 was read once more by a reviewer who had no part in it, wit
    * - F2 The comparator is slow to recover from a large opposite decision
      - In calibration X1 carries about 11 pF of M6's gate and swings far on every decision. A step in the planted offset from -4 mV to +40 uV takes 7.4 us to decide at tt and 6.6 us at ss_hot, against a 5 us clock period. In the whole circuit with offsets planted near the code-96 boundary, the search skips code 96 at ss_hot, and the calibrated offset reaches -175.6 uV at tt and -225.5 uV at ss_hot with no mismatch (system bench with a planted source at the inverting gate, 15 and 25 uV steps).
      - serious
-     - Not mended yet. Equalise X1 and MIR at the start of each bit in calibration (or clamp X1's swing), so that every decision starts near balance. That adds a device and a port to the OTA, so it must come before the OTA is drawn.
-     - none in CI yet; a bench that plants offsets just past a code boundary after a large opposite step, at ss_hot, comes with the fix.
-     - open, listed in signoff/pending. The locked offset rows hold at every corner and over the draws (CI run), but their offsets do not sit at such a boundary.
+     - Scc closes for the first half of every bit in calibration (SPLIT = CAL and not CLK, one nor2 and one inverter in elba_core). With Cc parked on OTAO it ties X1 to OTAO, so each decision starts at M6's trip point instead of the rail the last decision left. No device was added to the OTA, whose Scc gates moved to the new ports SPLIT and SPLITB before it was drawn.
+     - comparator bench at both rail ends at every corner: 4 mV to one side for a bit, then 40 uV past the trip the other way (comparator_recovery_up and comparator_recovery_down, own rows, 4 us).
+     - mended: before the fix both directions still read the wrong sign at the read at ss_hot (sim on a scratch copy with the old control). With it the down direction takes at most 2.77 us and the up direction 3.23 us at tt, but 4.80 us at ff_hot (drawn core below), where OTAO has to slew from M6's diode level through M6's Miller capacitance. That row is pending with its figure.
    * - F3 common_mode_shift_g8 sits at its limit at ss_cold
      - `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20` gives 96.7 uV (3 sigma about a mean of 58.6 uV), and 102.5 uV with `--seed 2`.
      - minor
      - The mean is the OTA's own offset moving with the rail where the pair's Vds is lowest. A smaller mean needs more first-stage gain at low supply and cold.
      - common_mode_shift_g8 now runs over 20 draws at every corner.
-     - met at every corner, worst 96.7 uV at ss_cold (the same run). A second seed fails there, so its margin is thin.
+     - missed on the extracted core: 113.5 uV at ss_cold (drawn core below), and 130.3 uV on the schematic with the drawn finger splits (sim with `--schematic` and 20 draws). Pending with its figure; no attempt yet.
    * - F4 A stale pending row
      - signoff/pending still held comparator_residual at its first-cut figure.
      - doc
@@ -288,6 +288,62 @@ The OTA sized for R1 was read once more by a reviewer who had no part in it, wit
      - done in the note; the plan is unchanged.
 
 The reviewer found the operating points at twelve corners inside the ranges to hold (pair margin at least 157 mV, tail at least 113 mV, cascodes at least 107 mV, X1 at 0.63 to 1.26 V and within 27 mV of MIR, the PCAS leg at 9.9 to 10.2 uA), with the loop margins, gain error over draws at ss_cold (-1.03 %) and the untrimmed offset's spread (sigma 449 to 477 uV against the trim range) met. It did not run the system, modes, loadcal, noise and ac benches, the comparator bench at tt, ss_hot, ff_cold and ff_hot, or trim with draws at the crossings.
+
+The drawn core
+--------------
+
+The OTA core is drawn in Magic (doc/layout.md) and every bench of the whole circuit simulates its extraction, with the trim DAC, the network and the bias on their schematics. `signoff run signoff/elba_ota.toml` finds no DRC error in either of the kit's decks, matches the layout to the schematic, and gives 6.01 to 8.02 nV/rtHz for the OTA alone at 100 kHz (ota_noise, worst at ss_hot). It catches the planted layout fault (one unit of M1 with its drain on MIR) by LVS. The table compares the rows that see the OTA on its extraction (whole sign-off run with the OTA drawn, `signoff run signoff/elba.toml`) with the schematic's CI run. Offsets are worst of the corners, gains and rail ends, and the draws are those of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - Row
+     - Limit
+     - Extracted core
+     - Schematic (CI run)
+   * - noise_100k
+     - at most 18 nV/rtHz
+     - 8.90 at tt, 10.95 at ss_hot
+     - 8.67 at tt, 10.75 at ss_hot
+   * - bandwidth_g64 (D3)
+     - at least 500 kHz
+     - 949 kHz at ss_hot
+     - 1050 kHz at ss_hot
+   * - phase_margin_g8, phase_margin_g64
+     - at least 50 deg
+     - 55.7 and 78.9 deg at ss_cold
+     - 55.2 and 78.5 deg at ss_cold
+   * - mirror_pole_ratio (E2)
+     - at least 2
+     - 4.33 at ff_hot, 5.35 at tt
+     - 5.83 at ff_hot, 6.63 at tt
+   * - offset_calibrated
+     - within 250 uV
+     - -104.0 uV at tt, gain 8, 0.8 V rail
+     - -77.9 uV at the same place
+   * - offset_calibrated_mismatch
+     - within 250 uV
+     - -129.8 uV, worst of 80 draws at tt
+     - 92.2 uV, worst of 80
+   * - comparator_residual, load_term_g8
+     - within 20 uV
+     - -17.3 uV at ss_cold, 12.7 uV at ff_hot
+     - -17.4 uV, 13.0 uV
+   * - gain_error_g64
+     - within 2.5 %
+     - -1.00 %, worst of 100 at ss_cold
+     - -1.03 %, worst of 100
+   * - comparator_recovery_up (F2)
+     - at most 4 us
+     - 3.23 us at tt, 4.80 us at ff_hot (pending)
+     - not run before the fix
+   * - common_mode_shift_g8 (F3)
+     - within 100 uV
+     - 113.5 uV at ss_cold (pending)
+     - 96.7 uV at ss_cold
+
+The mirror pole ratio fell by a fifth to a quarter. The extraction puts 0.26 pF of wiring on MIR where the schematic estimated 10 fF, which is the likely cause; we have not separated it from the drawn junctions. The larger offsets come with the finger splits the layout asked for rather than from the extraction, since the schematic with those splits gives -102.5 uV at the same place and the extraction adds 1.6 uV (doc/failures/ota-layout.md). The bandwidth lost about 10 % at ss_hot to the extra capacitance on X1 and OTAO and still holds 90 % above its limit.
 
 Changes since the plan
 ----------------------
@@ -322,6 +378,14 @@ These changes came from the cases above and from failures met while building. Th
      - E10
      - About 0.4 pF more on A and B; phase margin at gain 8 down by about 1 deg.
      - gain (common_mode_shift_g8), loop
+   * - Scc closes during the first half of every bit in calibration (SPLIT, SPLITB from CAL and CLK)
+     - F2
+     - A nor2 and an inverter in elba_core, and OTAO sits at M6's diode level for half of each bit, which leaves the up decision 0.2 us of margin at ff_hot.
+     - comparator (comparator_recovery_up, comparator_recovery_down), system
+   * - M1 and M2 at 486/3 in one-finger units of 13.5 um shared with the auxiliary pair; Rz at L = 0.51 um; Cc as four MIM units; finger splits as drawn
+     - the common-centroid array and Magic's poly rule
+     - The calibrated offset at tt moved by about 25 uV within its half-LSB window.
+     - every bench on the extracted core
    * - The Rz/Cc node parks on OTAO in calibration, and Sca is as large as Sb
      - the OTA oscillated as a comparator in calibration
      - none seen

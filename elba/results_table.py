@@ -23,6 +23,12 @@ def spec_rows(path):
     return rows
 
 
+def drawn_cells(path):
+    """Cells whose benches simulate their extraction, by the configuration's layout keys."""
+    with open(path, "rb") as handle:
+        return sorted(cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout"))
+
+
 def pending_keys(pending_path):
     keys = set()
     for line in pathlib.Path(pending_path).read_text().splitlines():
@@ -89,7 +95,7 @@ def figure_text(row, figures):
     return f"{value:.4g} {unit}".strip(), f"{where}{count}"
 
 
-def table(rows, values, pending, name):
+def table(rows, values, pending, name, drawn=()):
     lines = ["| Row | Limit | At tt | Worst | Where | From | State |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         key = f"{name}:spec:{row['name']}"
@@ -99,6 +105,8 @@ def table(rows, values, pending, name):
             typical_text = figure_text(row, typical)[0] if typical else "not run at tt"
             worst_text, where = figure_text(row, figures)
             source = "/".join(sorted({figure[3] for figure in figures}))
+            if drawn and source == "schematic":
+                source = f"extracted {', '.join(drawn)}, rest schematic"
         else:
             typical_text, worst_text, where, source = "not run", "", "", "no bench yet"
         if key in pending:
@@ -132,7 +140,7 @@ def main(argv=None):
     try:
         own = [dict(row, own=True) for row in spec_rows(arguments.config)]
         body = table(spec_rows(arguments.limits) + own, read_values(arguments.run / "spec" / "values.csv"),
-                     pending_keys(arguments.pending), arguments.name)
+                     pending_keys(arguments.pending), arguments.name, drawn_cells(arguments.config))
         text = arguments.readme.read_text()
         head, found, rest = text.partition(BEGIN)
         _, found_end, tail = rest.partition(END)

@@ -1,14 +1,14 @@
 * ELBA core: analog leaves, switch drivers and the sign reader
 
-.subckt elba_core VDD VSS INP INN REF OUT IBIAS EN G1 G0 CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN_N
-xopen VDD VSS INP INN REF OUT IBIAS EN G1 G0 CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN_N
+.subckt elba_core VDD VSS INP INN REF OUT IBIAS CLK EN G1 G0 CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN_N
+xopen VDD VSS INP INN REF OUT IBIAS CLK EN G1 G0 CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN_N
 + OTAO OTAO A A BG BG elba_core_open
 .ends elba_core
 
 * The same core with the loop open at the OTA: OTA_OUT is the OTA's output and OTAO what it
 * drives, OTA_INN and OTA_INP its gates and A and BG the network nodes they sit on. elba_core
 * ties each pair; the loop bench probes between them and the model bench plants an offset at a gate.
-.subckt elba_core_open VDD VSS INP INN REF OUT IBIAS EN G1 G0 CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN_N
+.subckt elba_core_open VDD VSS INP INN REF OUT IBIAS CLK EN G1 G0 CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SIGN_N
 + OTA_OUT OTAO OTA_INN A OTA_INP BG
 
 * enable
@@ -18,6 +18,12 @@ xeni ENB VSS VSS VDD VDD EN_I sky130_fd_sc_hd__inv_1
 * calibration control
 xcalb CAL VSS VSS VDD VDD CALB sky130_fd_sc_hd__inv_2
 xcali CALB VSS VSS VDD VDD CAL_I sky130_fd_sc_hd__inv_2
+
+* Miller switch, open in calibration only while CLK is low
+* Closing it for the first half of each bit ties X1 to OTAO, so every decision starts from the
+* second stage's trip point instead of the rail that the last decision left it on.
+xsplit CLK CALB VSS VSS VDD VDD SPLIT sky130_fd_sc_hd__nor2_1
+xsplitb SPLIT VSS VSS VDD VDD SPLITB sky130_fd_sc_hd__inv_2
 
 * gain decoder, one-hot tap select
 xg1b G1 VSS VSS VDD VDD G1B sky130_fd_sc_hd__inv_1
@@ -59,7 +65,7 @@ xti0 TRIMB0 VSS VSS VDD VDD TRIM0_I sky130_fd_sc_hd__inv_1
 
 * analog leaves
 xbias VDD VSS IBIAS NBIAS PBIAS PCAS EN_I ENB elba_bias
-xota VDD VSS OTA_INP OTA_INN AUXP AUXN OTA_OUT NBIAS PBIAS PCAS CAL_I CALB elba_ota
+xota VDD VSS OTA_INP OTA_INN AUXP AUXN OTA_OUT NBIAS PBIAS PCAS CAL_I CALB SPLIT SPLITB elba_ota
 xdac VDD VSS NBIAS TRIM6_I TRIM5_I TRIM4_I TRIM3_I TRIM2_I TRIM1_I TRIM0_I
 + TRIMB6 TRIMB5 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CAL_I CALB AUXP AUXN INN elba_trimdac
 xnet INP INN REF OTAO OUT A B BG SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0

@@ -16,10 +16,12 @@ C {devices/ipin.sym} -480 -710 0 0 {name=p9 lab=PBIAS}
 C {devices/ipin.sym} -480 -680 0 0 {name=p10 lab=PCAS}
 C {devices/ipin.sym} -480 -650 0 0 {name=p11 lab=CAL}
 C {devices/ipin.sym} -480 -620 0 0 {name=p12 lab=CALB}
+C {devices/ipin.sym} -480 -590 0 0 {name=p13 lab=SPLIT}
+C {devices/ipin.sym} -480 -560 0 0 {name=p14 lab=SPLITB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=MB1
 W=470
 L=2
-nf=94
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,7 +39,7 @@ T {so M3 carries only about 50 uA} -260 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -640 0 1 {name=M3
 W=90
 L=0.25
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,9 +71,9 @@ C {devices/lab_pin.sym} 380 -500 0 1 {name=l19 sig_type=std_logic lab=PCAS}
 T {cascode: L = 1 for gm ro,} 420 -545 0 0 0.25 0.25 {}
 T {wide for a low Vdsat} 420 -525 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -260 0 0 {name=M1
-W=480
+W=486
 L=3
-nf=24
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,7 +84,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -260 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {1440 um2 for 1/f, W/L 160 for gm at 140 uA;} 400 -320 0 0 0.25 0.25 {}
+T {1458 um2 for 1/f, W/L 162 for gm at 140 uA;} 400 -320 0 0 0.25 0.25 {}
 T {L = 3 keeps Cgd small at 0.2 V of Vds} 400 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -260 0 0 {name=MA1
 W=27
@@ -137,7 +139,7 @@ T {52.5 uA, so the DAC swing stays linear} 1140 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -640 0 0 {name=M4
 W=90
 L=0.25
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,9 +169,9 @@ C {devices/lab_pin.sym} 860 -500 0 0 {name=l30 sig_type=std_logic lab=PCAS}
 C {devices/lab_pin.sym} 900 -500 0 1 {name=l31 sig_type=std_logic lab=VDD}
 T {matches MC3} 980 -545 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -260 0 1 {name=M2
-W=480
+W=486
 L=3
-nf=24
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,7 +186,7 @@ T {matches M1} 960 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -640 0 1 {name=MB2
 W=470
 L=2
-nf=94
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -291,7 +293,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -300 0 0 {name=l48 sig_type=std_logic lab=CALB}
+C {devices/lab_pin.sym} 1460 -300 0 0 {name=l48 sig_type=std_logic lab=SPLITB}
 C {devices/lab_pin.sym} 1500 -300 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 -300 0 0 {name=MSCCP
 W=40
@@ -306,9 +308,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -300 0 0 {name=l50 sig_type=std_logic lab=CAL}
+C {devices/lab_pin.sym} 1700 -300 0 0 {name=l50 sig_type=std_logic lab=SPLIT}
 C {devices/lab_pin.sym} 1740 -300 0 1 {name=l51 sig_type=std_logic lab=VDD}
-T {Scc: the NMOS half carries it, X1 sits at 0.6 to 1.3 V} 1440 -370 0 0 0.25 0.25 {}
+T {Scc: the NMOS half carries it, X1 sits at 0.6 to 1.3 V;} 1440 -390 0 0 0.25 0.25 {}
+T {in calibration it closes while CLK is high, so X1 starts each bit at M6's trip} 1440 -370 0 0 0.25 0.25 {}
 N 1500 -400 1500 -330 {}
 N 1740 -400 1740 -330 {}
 N 1500 -270 1500 -220 {}
@@ -316,7 +319,7 @@ N 1500 -220 2060 -220 {}
 N 1740 -270 1740 -220 {}
 C {devices/lab_pin.sym} 1620 -220 0 0 {name=l52 sig_type=std_logic lab=CZ}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1620 -150 0 0 {name=Rz
-L=0.5
+L=0.51
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -324,8 +327,8 @@ C {devices/lab_pin.sym} 1600 -150 0 0 {name=l53 sig_type=std_logic lab=VSS}
 T {short: with Scc} 1400 -140 0 0 0.25 0.25 {}
 T {near 1/gm6} 1400 -120 0 0 0.25 0.25 {}
 N 1620 -220 1620 -180 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -30 0 0 {name=Cc model=cap_mim_m3_1 W=49 L=49 MF=1 spiceprefix=X}
-T {about 4.9 pF, f_u 42 MHz at ss_hot} 1720 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -30 0 0 {name=Cc model=cap_mim_m3_1 W=24.5 L=24.5 MF=4 spiceprefix=X}
+T {four 24.5 um units, about 4.9 pF, f_u 42 MHz at ss_hot} 1720 -20 0 0 0.25 0.25 {}
 N 1620 -120 1620 -60 {}
 C {devices/lab_pin.sym} 1620 -90 0 1 {name=l54 sig_type=std_logic lab=CC}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -140 0 0 {name=MPARKN
@@ -369,22 +372,3 @@ N 2420 40 2420 -330 {}
 N 2420 -330 2320 -330 {}
 N 1920 -110 1920 40 {}
 N 2140 -110 2140 40 {}
-T {estimated wire loads} 2600 120 0 0 0.25 0.25 {}
-C {devices/parax_cap.sym} 2640 200 0 0 {name=CW0 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2640 190 0 0 {name=l59 sig_type=std_logic lab=X1}
-C {devices/parax_cap.sym} 2760 200 0 0 {name=CW1 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2760 190 0 0 {name=l60 sig_type=std_logic lab=MIR}
-C {devices/parax_cap.sym} 2880 200 0 0 {name=CW2 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2880 190 0 0 {name=l61 sig_type=std_logic lab=TAIL}
-C {devices/parax_cap.sym} 3000 200 0 0 {name=CW3 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 3000 190 0 0 {name=l62 sig_type=std_logic lab=TAILA}
-C {devices/parax_cap.sym} 3120 200 0 0 {name=CW4 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 3120 190 0 0 {name=l63 sig_type=std_logic lab=OTAO}
-C {devices/parax_cap.sym} 3240 200 0 0 {name=CW5 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 3240 190 0 0 {name=l64 sig_type=std_logic lab=CZ}
-C {devices/parax_cap.sym} 3360 200 0 0 {name=CW6 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 3360 190 0 0 {name=l65 sig_type=std_logic lab=CC}
-C {devices/parax_cap.sym} 3480 200 0 0 {name=CW7 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 3480 190 0 0 {name=l66 sig_type=std_logic lab=S3}
-C {devices/parax_cap.sym} 3600 200 0 0 {name=CW8 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 3600 190 0 0 {name=l67 sig_type=std_logic lab=S4}

@@ -4,7 +4,11 @@ ELBA is a low-noise programmable-gain amplifier for on-die current telemetry on 
 
 The amplifier is a resistive difference amplifier of res_high_po units around a two-stage Miller OTA. The OTA has an nfet_01v8_lvt input pair, a standard-Vt pfet mirror under a low-voltage lvt cascode, lvt bleed sources that feed the cascode's sources, and a wide standard-Vt second stage. The feedback taps are Kelvin connected, so the tap switches stay out of the gain. The calibration logic is SystemVerilog, run in ngspice through d_cosim with Icarus.
 
-This is the second cut. Its OTA is the one meant for drawing in the next step, once the comparator's slow recovery in calibration (search-recovery in signoff/pending) is mended, and every transistor row is run on the schematic at every corner, both rail ends and over its draws. The layout, the real-number model, the logic's own bench and flow, the datasheet and three of the four planted faults are not built yet (see signoff/pending).
+This is the third cut. The OTA core is drawn in Magic in common centroid, clean in both of the kit's DRC decks and matched by LVS, and every bench of the whole circuit simulates its extraction at every corner, both rail ends and over its draws. The trim DAC, the feedback network and the bias stay schematic. The real-number model, the logic's own bench and flow, the datasheet and two of the four planted faults are not built yet, and three own rows are open (see signoff/pending).
+
+![OTA core as drawn](doc/plots/ota_layout.png)
+
+The picture shows the OTA core (242 by 199 um): the input pair array with its tails at the lower left, the load in its N-well above it, and M6, M7 and the four Cc units on the right. doc/layout.md describes the floorplan and the matching.
 
 ## Block diagram
 
@@ -12,7 +16,7 @@ This is the second cut. Its OTA is the one meant for drawing in the next step, o
            R1p               RFp string, taps 8/16/32/64         Sr[k]
  INP ──1Ω──/\/\/──+──────────/\/\/──────────────────────────── switches ── REF (0.9 V)
                   B ── Sb (on in use) ──┐
-                                        BG ── OTA +       Cc + Rz, Scc open in CAL (Rz/Cc node parked on OTAO)
+                                        BG ── OTA +       Cc + Rz, Scc open in CAL while CLK is low (Rz/Cc node parked on OTAO)
                   A ── Sca (on in CAL) ─┘     OTA ── OTAO ──┬── Sf[k] force, open in CAL ──> tap k
                   A ───────────────────────── OTA -         └── nand2_1 (B = CAL) ── SIGN_N ──> elba_cal
  INN ──1Ω──/\/\/──+──────────/\/\/ RFn string ── tap k ── Ss[k] sense ── OUT ──> ADC, 2 pF
@@ -22,7 +26,7 @@ This is the second cut. Its OTA is the one meant for drawing in the next step, o
  CLK 200 kHz, EN ──> elba_cal (SAR) ──> CAL, TRIM[6:0], READY
 ```
 
-No switch carries DC current into an OTA gate. In use, Sb ties the positive gate BG to node B. In calibration Sb opens, every Sf opens, and Sca ties BG to A, so both gates sit on the same node while the shunt may still carry its full current. The DAC's load resistors return to INN, so the auxiliary pair's common mode follows the rail as the main pair's does, and a trim set at one rail end holds at the other.
+No switch carries DC current into an OTA gate. In use, Sb ties the positive gate BG to node B. In calibration Sb opens, every Sf opens, and Sca ties BG to A, so both gates sit on the same node while the shunt may still carry its full current. During the first half of every clock period in calibration Scc closes, which ties X1 to OTAO through the parked Rz/Cc node, so every decision starts at the second stage's trip point and none depends on the one before. The DAC's load resistors return to INN, so the auxiliary pair's common mode follows the rail as the main pair's does, and a trim set at one rail end holds at the other.
 
 ## Pins
 
@@ -97,7 +101,7 @@ Figures from the `.ci/run` of commit 535e287 in a clean clone on 2026-12-25 (sig
 | trim_step_mid (own) | at least 0, at most 160 uV | 155.9 uV | 180.5 uV | ss_hot sample 7, worst of 100 | schematic | pending |
 <!-- end of results table -->
 
-Every figure is from the schematic with estimated wire loads. `make results LABEL=...` rewrites the table from the last sign-off run. The OTA's own configuration gave 5.72 to 7.76 nV/rtHz at 100 kHz for the OTA alone in the same run (ota_noise, at most 18), on the schematic until the OTA is drawn.
+Every figure comes from the extracted OTA core with the trim DAC, the network and the bias on their schematics ("extracted elba_ota, rest schematic"). `make results LABEL=...` rewrites the table from the last sign-off run. The OTA's own configuration gave 6.01 to 8.02 nV/rtHz at 100 kHz for the extracted OTA alone in the same run (ota_noise, at most 18, worst at ss_hot), with no DRC error and an LVS match. doc/design_review.rst compares the rows that see the OTA with their schematic figures before the layout.
 
 The noise bench's post-processor splits the input-referred density at 100 kHz by device group. The figures below are from the same run (nV/rtHz).
 
@@ -111,9 +115,9 @@ The noise bench's post-processor splits the input-referred density at 100 kHz by
 | other | 0.40 | 0.50 |
 | total | 8.67 | 10.75 |
 
-The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 05db3eb, the circuit of the table's run) met every row at all eight crossings.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 05db3eb, the schematic OTA before the layout and the recovery fix) met every row at all eight crossings.
 
-The network's planted fault, a gain-8 tap one unit late, is applied to a copy by `signoff run` and caught by gain_error_g8. The fault that the plan first named for the network, OUT sensed on the OTA side of Sf, moves that row by only about 1 % and is not caught; doc/failures has the runs.
+The network's planted fault, a gain-8 tap one unit late, is applied to a copy by `signoff run` and caught by gain_error_g8. The fault that the plan first named for the network, OUT sensed on the OTA side of Sf, moves that row by only about 1 % and is not caught; doc/failures has the runs. The layout's planted fault wires the drain of one unit of M1 to the MIR track, and LVS catches it in the OTA's own configuration.
 
 ## Use
 
@@ -124,11 +128,11 @@ make demo    # netlists, builds the logic, runs the whole circuit at tt: code, t
 make test    # pytest on the measurements and the logic, then the whole sign-off of both configurations
 ```
 
-`make test` ends with `signoff run signoff/elba.toml` and `signoff run signoff/elba_ota.toml`. The second configuration holds the OTA alone with its own noise row, which waits for the OTA's layout (next step) and runs on the schematic until then. signoff is a tool the project needs; it is installed on the design machines and is not part of this repository. Only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending the run ends in SIGNOFF OPEN, which is not a sign-off.
+`make test` ends with `signoff run signoff/elba.toml` and `signoff run signoff/elba_ota.toml`. The second configuration holds the drawn OTA alone: DRC, LVS, its extraction, its own noise row and the layout's planted fault. `make layout` draws the OTA (build/layout/elba_ota.gds), has signoff extract it, and merges the extraction's parallel fingers for the benches (doc/layout.md). `make layout-plot` redraws the picture above from the GDS with KLayout's Python module ($PYTHON_EXE). signoff is a tool the project needs; it is installed on the design machines and is not part of this repository. Only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending the run ends in SIGNOFF OPEN, which is not a sign-off.
 
 The last CI run (`.ci/run` in a clean clone on 8 cores, commit 535e287, with both configurations) took 1047 s from start to end. The table's figures are from that run. A second run on commit 82f6fdf, which changed only this README, took 916 s with equal figures. A whole-circuit run takes about 17 core-seconds (118 core-seconds for the seven system runs of `signoff sim signoff/elba.toml system --corner tt --samples 0 -j 4`).
 
-The other tools are ngspice, xschem, Icarus Verilog and the SKY130 kit under $PDK_ROOT. Python needs numpy, scipy and pytest (requirements.txt). `.ci/run` installs them into a venv of its own and runs `make test`.
+The other tools are ngspice, xschem, Magic, Icarus Verilog and the SKY130 kit under $PDK_ROOT. Python needs numpy, scipy and pytest (requirements.txt). `.ci/run` installs them into a venv of its own and runs `make test`.
 
 | Folder | Content |
 |---|---|
@@ -140,4 +144,5 @@ The other tools are ngspice, xschem, Icarus Verilog and the SKY130 kit under $PD
 | tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 | sweeps/ | the crossings of the specification's ranges, run by `make crossings` outside CI |
-| doc/ | design review and failure notes |
+| layout/ | the Magic script that draws the OTA core |
+| doc/ | layout notes, design review and failure notes |
