@@ -343,7 +343,7 @@ The OTA core is drawn in Magic (doc/layout.md) and every bench of the whole circ
      - 113.5 uV at ss_cold (pending)
      - 96.7 uV at ss_cold
 
-The mirror pole ratio fell by a fifth to a quarter. The extraction puts 0.26 pF of wiring on MIR where the schematic estimated 10 fF, which is the likely cause; we have not separated it from the drawn junctions. The larger offsets come with the finger splits the layout asked for rather than from the extraction, since the schematic with those splits gives -102.5 uV at the same place and the extraction adds 1.6 uV (doc/failures/ota-layout.md). The bandwidth lost about 10 % at ss_hot to the extra capacitance on X1 and OTAO and still holds 90 % above its limit.
+The mirror pole ratio fell by a fifth to a quarter. The extraction puts 0.26 pF of wiring on MIR where the schematic estimated 10 fF, which is the likely cause; we have not separated it from the drawn junctions. The larger offsets come with the finger splits the layout asked for rather than from the extraction, since the schematic with those splits gives -102.5 uV at the same place and the extraction adds 1.6 uV (doc/failures/ota-layout.md). The bandwidth lost about 10 % at ss_hot to the extra capacitance on X1 and OTAO and still holds 90 % above its limit. The noise at 100 kHz rose by 0.23 nV/rtHz at tt, mostly in the load group (3.70 to 4.24 nV/rtHz, the noise bench's device groups), whose devices took new finger splits; we have not split that further.
 
 Changes since the plan
 ----------------------
