@@ -117,7 +117,7 @@ The noise bench's post-processor splits the input-referred density at 100 kHz by
 | other | 0.33 | 0.45 |
 | total | 8.90 | 10.95 |
 
-The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 05db3eb, the schematic OTA before the layout and the recovery fix) met every row at all eight crossings.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 0b58c5e, with the extracted OTA) met every row at all eight crossings but one: comparator_recovery_up is 4.80 us at fast, hot, 1.62 V with high passives, as at ff_hot. The tightest of the rest are trim_range_low at -6.57 mV (ss, 0 C, 1.62 V, low passives; limit -6.5 mV), the mirror pole ratio at 4.41 and load_term_g8 at 15.5 uV.
 
 The network's planted fault, a gain-8 tap one unit late, is applied to a copy by `signoff run` and caught by gain_error_g8. The fault that the plan first named for the network, OUT sensed on the OTA side of Sf, moves that row by only about 1 % and is not caught; doc/failures has the runs. The layout's planted fault wires the drain of one unit of M1 to the MIR track, and LVS catches it in the OTA's own configuration.
 
