@@ -72,6 +72,8 @@ xnet INP INN REF OTAO OUT A B BG SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0
 + FORCE3 FORCE2 FORCE1 FORCE0 FORCEB3 FORCEB2 FORCEB1 FORCEB0 CAL_I CALB VDD VSS elba_fbnet
 
 * sign reader, quiet once CAL falls
-xsign OTAO CAL_I VSS VSS VDD VDD SIGN_N sky130_fd_sc_hd__nand2_1
+* OTAO drives two of the nand3's parallel PMOS to raise its threshold towards M6's diode level,
+* where each decision starts when Scc opens. The nand2 left OTAO 0.3 V to slew at ff_hot.
+xsign OTAO OTAO CAL_I VSS VSS VDD VDD SIGN_N sky130_fd_sc_hd__nand3_1
 
 .ends elba_core_open
