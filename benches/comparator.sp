@@ -43,7 +43,7 @@ let slope = abs(deriv(v(ota_out)))
 meas dc comparator_gain max slope
 
 * A positive plant raises the inverting gate, so the OTA's own differential input is its negative.
-* The closed loop balances with OTAO at REF; the search decides where the nand2 trips.
+* The closed loop balances with OTAO at REF; the search decides where the sign reader trips.
 let trip_uv = -1e6 * trip
 let balance_uv = -1e6 * balance
 let residual = trip_uv - balance_uv

@@ -25,7 +25,7 @@ xran auxn rail 0 sky130_fd_pr__res_high_po_5p73 l=16.5 mult=1
 xdut vdd 0 inp otao auxp auxn otao nbias pbias pcas low high low high elba_ota
 vref ref 0 0.9
 xload otao ref 0 sky130_fd_pr__res_high_po_5p73 l={65*16.5} mult=1
-xsign otao low 0 0 vdd vdd sign_n sky130_fd_sc_hd__nand2_1
+xsign otao otao low 0 0 vdd vdd sign_n sky130_fd_sc_hd__nand3_1
 
 .control
 noise v(otao) vin lin 1 100k 100k 1

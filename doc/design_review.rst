@@ -267,7 +267,7 @@ The OTA sized for R1 was read once more by a reviewer who had no part in it, wit
      - serious
      - Scc closes for the first half of every bit in calibration (SPLIT = CAL and not CLK, one nor2 and one inverter in elba_core). With Cc parked on OTAO it ties X1 to OTAO, so each decision starts at M6's trip point instead of the rail the last decision left. No device was added to the OTA, whose Scc gates moved to the new ports SPLIT and SPLITB before it was drawn.
      - comparator bench at both rail ends at every corner: 4 mV to one side for a bit, then 40 uV past the trip the other way (comparator_recovery_up and comparator_recovery_down, own rows, 4 us).
-     - mended: before the fix both directions still read the wrong sign at the read at ss_hot (sim on a scratch copy with the old control). With it the down direction takes at most 2.77 us and the up direction 3.23 us at tt, but 4.80 us at ff_hot (drawn core below), where OTAO has to slew from M6's diode level through M6's Miller capacitance. That row is pending with its figure.
+     - mended: before the fix both directions still read the wrong sign at the read at ss_hot (sim on a scratch copy with the old control). With Scc closed for half of each bit and a nand2 as the reader, the up direction took 4.80 us at ff_hot on the extracted core, because OTAO starts at M6's diode level, 0.32 V above the nand2's threshold, and slews through M6's Miller capacitance. The reader is now a nand3_1 with OTAO on two inputs, whose threshold tracks that level better: up at most 3.46 us (ff_hot), down at most 3.15 us (ss_cold), comparator_residual -13.2 to +12.0 uV (sim at the five corners on the extracted core, doc/failures/comparator-recovery.md).
    * - F3 common_mode_shift_g8 sits at its limit at ss_cold
      - `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20` gives 96.7 uV (3 sigma about a mean of 58.6 uV), and 102.5 uV with `--seed 2`.
      - minor
@@ -328,7 +328,7 @@ The OTA core is drawn in Magic (doc/layout.md) and every bench of the whole circ
      - 92.2 uV, worst of 80
    * - comparator_residual, load_term_g8
      - within 20 uV
-     - -17.3 uV at ss_cold, 12.7 uV at ff_hot
+     - -17.3 uV at ss_cold with the nand2 reader (-13.2 uV with the nand3), 12.7 uV at ff_hot
      - -17.4 uV, 13.0 uV
    * - gain_error_g64
      - within 2.5 %
@@ -336,7 +336,7 @@ The OTA core is drawn in Magic (doc/layout.md) and every bench of the whole circ
      - -1.03 %, worst of 100
    * - comparator_recovery_up (F2)
      - at most 4 us
-     - 3.23 us at tt, 4.80 us at ff_hot (pending)
+     - 3.23 us at tt, 4.80 us at ff_hot with the nand2 reader; 2.59 and 3.46 us with the nand3
      - not run before the fix
    * - common_mode_shift_g8 (F3)
      - within 100 uV
@@ -378,9 +378,9 @@ These changes came from the cases above and from failures met while building. Th
      - E10
      - About 0.4 pF more on A and B; phase margin at gain 8 down by about 1 deg.
      - gain (common_mode_shift_g8), loop
-   * - Scc closes during the first half of every bit in calibration (SPLIT, SPLITB from CAL and CLK)
+   * - Scc closes during the first half of every bit in calibration (SPLIT, SPLITB from CAL and CLK), and the sign reader is a nand3_1 with OTAO on two inputs
      - F2
-     - A nor2 and an inverter in elba_core, and OTAO sits at M6's diode level for half of each bit, which leaves the up decision 0.2 us of margin at ff_hot.
+     - A nor2 and an inverter in elba_core, and OTAO sits at M6's diode level for half of each bit. The nand3 moves comparator_residual at ff_hot from +1.6 to +12.0 uV.
      - comparator (comparator_recovery_up, comparator_recovery_down), system
    * - M1 and M2 at 486/3 in one-finger units of 13.5 um shared with the auxiliary pair; Rz at L = 0.51 um; Cc as four MIM units; finger splits as drawn
      - the common-centroid array and Magic's poly rule

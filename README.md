@@ -18,7 +18,7 @@ The picture shows the OTA core (242 by 199 um): the input pair array with its ta
                   B ── Sb (on in use) ──┐
                                         BG ── OTA +       Cc + Rz, Scc open in CAL while CLK is low (Rz/Cc node parked on OTAO)
                   A ── Sca (on in CAL) ─┘     OTA ── OTAO ──┬── Sf[k] force, open in CAL ──> tap k
-                  A ───────────────────────── OTA -         └── nand2_1 (B = CAL) ── SIGN_N ──> elba_cal
+                  A ───────────────────────── OTA -         └── nand3_1 (A, B = OTAO, C = CAL) ── SIGN_N ──> elba_cal
  INN ──1Ω──/\/\/──+──────────/\/\/ RFn string ── tap k ── Ss[k] sense ── OUT ──> ADC, 2 pF
            R1n
  TRIM[6:0], CAL ──> PMOS current DAC (127.5 units, own diode) ──> Rd loads to INN, replica sink of the DAC total ──> aux pair (about gm1/7)
