@@ -86,9 +86,9 @@ C {devices/lab_pin.sym} 540 -70 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 -100 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {one unit, 10 uA into MP0} 560 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -420 0 0 {name=MP0
-W=40
+W=35
 L=2
-nf=8
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 540 -450 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -420 0 1 {name=l19 sig_type=std_logic lab=VDD}
 T {5 um fingers at L = 2 as in the bleeds,} 300 -520 0 0 0.25 0.25 {}
-T {which copy it 11.75 times} 300 -500 0 0 0.25 0.25 {}
+T {which copy it 13.4 times} 300 -500 0 0 0.25 0.25 {}
+T {the larger bleed lifts MIR close to X1, so the pair} 300 -480 0 0 0.25 0.25 {}
+T {offset moves less with the rail at ss_cold} 300 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -420 0 0 {name=MPU
 W=1
 L=0.15

@@ -132,19 +132,28 @@ def fbnet():
                    800, row - 60, 0.2)
 
     # tap switches
+    reference = ((100, 5), (560, 0.35, 28))
     for k in range(4):
-        x = 800 + 1500 * k
-        transmission_gate(sheet, f"SF{k}", "OTAO", f"TAPN{k}", f"FORCE{k}", f"FORCEB{k}",
+        x = 800 + 2000 * k
+        transmission_gate(sheet, f"SF{k}", "OTAO", f"KEL{k}", f"FORCE{k}", f"FORCEB{k}",
                           ((10, 2), (90, 0.5, 6)), x, 1000,
                           ("force, 100 ohm at the low end of OTAO",
                            "force, 100 ohm at the top, L 0.5 to cut leakage"))
-        transmission_gate(sheet, f"SS{k}", f"TAPN{k}", "OUT", f"SEL{k}", f"SELB{k}",
+        transmission_gate(sheet, f"SS{k}", f"KEL{k}", "OUT", f"SEL{k}", f"SELB{k}",
                           ((16, 2), (48, 0.7, 4)), x + 500, 1000,
                           ("sense, under 1.1 kOhm, pole above 70 MHz",
                            "sense, L 0.7 as idle ones leak from a high OUT"))
         transmission_gate(sheet, f"SR{k}", f"TAPP{k}", "REF", f"SEL{k}", f"SELB{k}",
-                          ((200, 10), (1100, 0.35, 55)), x + 1000, 1000,
-                          ("reference, 20 ohm at ss_cold", "reference, PMOS carries most at 0.9 V"))
+                          reference, x + 1000, 1000,
+                          ("reference, 35 ohm at ss_cold", "reference, PMOS carries most at 0.9 V"))
+
+        # Sr carries the network's current, so its drop scales with the rail's distance from
+        # REF. A copy of Sr between the tap and the sense point puts the same resistance on
+        # the inverting side, which keeps the two ratios equal and that drop out of the offset.
+        # The copy loads OTAO with its channel, so both are half the width Sr once had.
+        transmission_gate(sheet, f"SM{k}", f"TAPN{k}", f"KEL{k}", f"SEL{k}", f"SELB{k}",
+                          reference, x + 1500, 1000,
+                          ("copy of Sr, in the force path", "copy of Sr, same gates"))
 
     # gate switches: Sb in series with the OTA gate in use, Sca in calibration
     transmission_gate(sheet, "SB", "BG", "B", "CALB", "CAL", ((60, 6), (120, 0.35, 12)), 800, 1400,
@@ -158,6 +167,7 @@ def fbnet():
     # estimated wire loads, A and B spanning the R1 and gain-8 blocks
     loads = [("CA", "A", "20f"), ("CB", "B", "20f"), ("CBG", "BG", "10f"), ("COUT", "OUT", "20f")]
     loads += [(f"CTAP{side}{k}", f"TAP{side}{k}", "10f") for side in "NP" for k in range(4)]
+    loads += [(f"CKEL{k}", f"KEL{k}", "10f") for k in range(4)]
     for i, (name, net, value) in enumerate(loads):
         sheet.wire_load(name, net, value, 800 + 120 * i, 1800)
     sheet.save("elba_fbnet.sch")
