@@ -23,9 +23,9 @@ We split the figure in scratch decks made from signoff's own ss_cold decks (same
 | bias | 0 | | |
 | total | 93.7 | 88.8 | 8.2 |
 
-The two shares of the draws correlate at -0.31, so their sigmas do not add in squares. NBIAS, PBIAS and PCAS do not move between the two rail ends (to the printed 0.1 uV), so the bias has no share of its own, but its settings set the OTA's share, as shown below.
+The two shares of the draws correlate at -0.31, so their sigmas do not add in squares. NBIAS, PBIAS and PCAS do not move between the two rail ends (no change in the ten printed digits), so the bias has no share of its own, but its settings set the OTA's share, as shown below.
 
-The network's mean is the drop across the reference switch Sr. Sr carries the network's current of 9.8 uA at ss_cold, with its sign set by the rail's side of REF, and at about 18 ohm it adds that much to the non-inverting string only. The inverting side has no such term, since OUT is sensed at the tap and the force switch Sf is outside the ratio. Shorting Sr in the deck took the figure from 93.7 to 71.9 uV. The network's spread is the ratio mismatch of R1 and the gain-8 segment (network-ratio.md).
+The network's mean is the drop across the reference switch Sr. Sr carries the network's current of 9.8 uA at ss_cold, with its sign set by the rail's side of REF, and at about 18 ohm it adds that much to the non-inverting string only. The inverting side has no such term, since OUT is sensed at the tap and the force switch Sf is outside the ratio. Shorting Sr in the deck took the figure from 93.7 to 71.9 uV. The network's spread is the ratio mismatch of R1 and the gain-8 segment (see the note "Network ratio term at gain 8").
 
 The OTA's share is the pair's systematic offset changing with the rail. X1 sits at M6's trip point, 632 mV at ss_cold, while the load diode holds MIR at 600 mV, so M1 and M2 run at drain voltages 32 mV apart. Between the rail ends the tail rises by 150 mV and M1's drain-source voltage falls from 0.40 to 0.25 V, where its output conductance grows, so the current that the 32 mV imbalance costs grows with it. Two smaller terms add to this. M6 also carries the network's feedback current, which reverses between the rail ends and moves X1 by 2.3 mV, and M5's output conductance raises the tail current by 4 uA (1.5%), which lands on the mirror in full since the bleeds are fixed, and lowers MIR by 2.3 mV. With the network balanced (attempt 1 below), we removed each term in the deck in turn:
 
@@ -46,16 +46,19 @@ So about 10 uV comes from each of the two load terms and 52 uV from the imbalanc
 | 1 | a copy of Sr in each force path, sense moved to its far side | 92.5 | 67.3, 8.4 | 51.4 | 4.96 |
 | 2 | attempt 1 with the bleeds at 13.4 times the PBIAS diode (MP0 of 7 fingers) | 71.2 | 44.0, 9.1 | 51.4 | 3.18 |
 | 3 | attempt 2 with Sr and its copy at half width | 71.8 | 44.2, 9.2 | 53.3 | 3.05 |
+| 4 | attempt 3 with R1 and the first 8 string units in blocks of nine units instead of four | 77.1 (88.0 with `--seed 2`) | 45.0, 10.7 | 51.0 | |
 
-The ss_cold figures are from `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20 -j 2`, the mean and sigma from the two limits that signoff prints about the draws. Phase margin and mirror pole ratio are from `signoff sim signoff/elba.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`. Attempts 1 and 2 were run in scratch copies of the project.
+The ss_cold figures are from `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20`, the mean and sigma from the two limits that signoff prints about the draws. Phase margin and mirror pole ratio are from `signoff sim signoff/elba.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`. Attempts 1, 2 and 4 were run in scratch copies of the project.
 
-**Attempt 1.** Each tap gets a copy of Sr, driven by the same SEL and SELB, between the string's tap and a new node KEL. Sf forces KEL and Ss senses OUT there, so both strings now see the switch resistance in series with RF and the ratios stay equal. The gain rises by part of the switch's share of RF: the gain error at gain 8 and ss_cold went from -0.282% to -0.215% without draws. With no draws the figure fell to 21.8 (tt), 72.3 (ss_cold), 29.5 (ss_hot), 19.0 (ff_cold) and 22.4 uV (ff_hot) (`signoff sim signoff/elba.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`), and the network's share of the mean is gone. It met the row at ss_cold, but by 7.5 uV only, with a second draw of seeds able to take that back. The copy's channel, about 3.5 pF by Cox W L, sits on OTAO behind Sf's 100 ohm, and the phase margin at gain 8 fell by 4.2 deg and at gain 64 from 78.9 to 73.0 deg. The mirror pole ratio rose, which we take to be the loop's crossover falling with that load. We did not check it.
+**Attempt 1.** Each tap gets a copy of Sr, driven by the same SEL and SELB, between the string's tap and a new node KEL. Sf forces KEL and Ss senses OUT there, so both strings now see the switch resistance in series with RF and the ratios stay equal. The gain rises by part of the switch's share of RF: the gain error at gain 8 and ss_cold went from -0.282% to -0.215% without draws. With no draws the figure fell to 21.8 (tt), 72.3 (ss_cold), 29.5 (ss_hot), 19.0 (ff_cold) and 22.4 uV (ff_hot) (`signoff sim signoff/elba.toml gain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`), and the network's share of the mean is gone. It met the row at ss_cold, but by 7.5 uV only, which a second set of draws could take back. The copy's channel, about 3.5 pF by Cox W L, sits on OTAO behind Sf's 100 ohm, and the phase margin at gain 8 fell by 4.2 deg and at gain 64 from 78.9 to 73.0 deg. The mirror pole ratio rose, which we take to be the loop's crossover falling with that load. We did not check it.
 
 **Attempt 2.** MP0, the bleeds' diode in the bias, went from 8 to 7 fingers of 5 um, so the bleeds copy it 13.4 times instead of 11.75. At ss_cold the bleed rises from 90 to 104 uA per side, M3 and M4 carry 57 instead of 72 uA, and MIR rises from 600 to 614 mV. Without draws the figure at the five corners was 20.9 (tt), 50.0 (ss_cold), 24.5 (ss_hot), 19.7 (ff_cold) and 26.0 uV (ff_hot) (scratch decks from the attempt-1 decks with MP0 changed). The cost is M3's gm: at ff_hot it falls by about a third, and the mirror pole ratio with it. We also tried 6 fingers (15.7 times) in decks of commit 0b58c5e, where 7 fingers gave 71.5 uV at ss_cold. Six fingers gave 45.0 uV at ss_cold without draws but 90.2 uV at ff_hot, where M3 is left with a gm of 0.09 mS, so it was not pursued.
 
-**Attempt 3.** Since the copy cancels Sr whatever its size, both were halved to win back phase margin: NMOS 100/0.15 in 5 fingers and PMOS 560/0.35 in 28 fingers, 35 ohm at ss_cold against 18 ohm before (drop over current at a 0.8 V rail in the scratch decks). The gain rises by that share of RF and the full-scale error at gain 8 by the copy's change of resistance between REF and full scale. With the copy at half width and the old bleeds the phase margin at gain 8 was 53.3 deg at ss_cold and the mirror pole ratio 4.71 at ff_hot (`signoff sim signoff/elba.toml loop --corner ss_cold,ff_hot -j 1` in a scratch copy).
+**Attempt 3.** Since the copy cancels Sr whatever its size, both were halved to win back phase margin: NMOS 100/0.15 in 5 fingers and PMOS 560/0.35 in 28 fingers, 35 ohm at ss_cold against 18 ohm before (drop over current at a 0.8 V rail in the scratch decks). Without draws at ss_cold the gain error at gain 8 is now -0.184% (-0.282% before), and the full-scale error at gain 8 grew from -0.008% before to -0.037% with attempt 1 and -0.061% now, since the copy's resistance changes as OUT moves from REF to full scale. With the copy at half width and the old bleeds the phase margin at gain 8 was 53.3 deg at ss_cold and the mirror pole ratio 4.71 at ff_hot (`signoff sim signoff/elba.toml loop --corner ss_cold,ff_hot -j 1` in a scratch copy).
 
-Attempt 3 is the committed design. It meets the row at every corner and the other rows that we ran, in the tables below. All figures are on the extracted OTA with the other leaves on their schematics.
+**Attempt 4.** With the mean down, the spread is left, and a second set of draws of attempt 3 (below) gave 94.1 uV. To cut the network's ratio mismatch further, every block of R1 and of the gain-8 segment became three series triples in parallel, nine units of area for one of resistance, in a scratch copy. Over the same seeds the OTA's share was unchanged (45.8 uV, sigma 7.2 uV) and the network's sigma went from 8.0 to 7.6 uV only, and from 10.6 to 9.5 uV with `--seed 2` (88.0 uV against 94.1 uV). Area alone would have given two thirds, so most of the network's spread at ss_cold does not come from these units, and we have not found where it does. The extra poly on A and B took the phase margin at gain 8 from 53.3 to 51.0 deg at ss_cold and to 52.4 deg at ff_cold (`signoff sim signoff/elba.toml loop --corner ss_cold,ff_cold -j 1`). It was not committed.
+
+Attempt 3 is the committed design. It meets the row at every corner, and every other row that we ran except comparator_recovery_up, which was open before (tables below). All figures are on the extracted OTA with the other leaves on their schematics.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -66,6 +69,8 @@ Attempt 3 is the committed design. It meets the row at every corner and the othe
 | mirror_pole_ratio | 5.05 | 5.15 | 4.60 | 4.74 | 3.05 |
 
 Split as before over the same 20 draws at ss_cold, the OTA's share is now 45.8 uV with a sigma of 7.2 uV and the network's -1.7 uV with a sigma of 8.0 uV (correlation -0.27). The run without draws gives 50.3 uV. What is left of the mean is the OTA's, and the network's ratio mismatch now gives about half of the spread.
+
+A second set of draws (`signoff sim signoff/elba.toml gain --corner ss_cold --samples 20 --seed 2 -j 1`) gives 94.1 uV at ss_cold, about a mean of 53.5 uV with a sigma of 13.5 uV. There the network's share has a sigma of 10.6 uV and the OTA's 6.8 uV (correlation 0.17). The row is met, but 20 draws move the figure by more than its margin, and the network's ratio mismatch is now the larger part of that.
 
 Runs: `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20 -j 2`, then the same with `--corner tt,ss_hot,ff_cold,ff_hot`, and `signoff sim signoff/elba.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`. Before the change the loop gave 57.4, 55.7, 60.8, 56.5 and 59.7 deg at gain 8 and a mirror pole ratio of 4.33 at ff_hot in the same order of corners (the loop bench at the five corners in a scratch copy of commit 0b58c5e).
 
@@ -92,8 +97,12 @@ Runs: `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20 -j 2`, t
 | bandwidth_g64 | at least 500 kHz | 1008 kHz | ss_hot |
 | noise_100k | at most 18 nV/rtHz | 10.78 nV/rtHz (8.73 at tt) | ss_hot |
 | noise_integrated | at most 16 uV rms | 7.69 uV rms | ss_hot |
+| comparator_residual | within 20 uV | -6.06 uV | tt, 1.0 V rail (tt and ff_hot run) |
+| load_term_g8 | within 20 uV | 12.98 uV | ff_hot, 1.0 V rail (tt and ff_hot run) |
+| comparator_recovery_down | at most 4 us | 0.05 us | tt (tt and ff_hot run) |
+| comparator_recovery_up | at most 4 us | 4.84 us, missed as before | ff_hot, 0.8 V rail (tt and ff_hot run) |
 
-The gain rows are from the gain runs above. The others are from `signoff sim signoff/elba.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`, `signoff sim signoff/elba.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`, `signoff sim signoff/elba.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1` and `signoff sim signoff/elba.toml noise --corner tt,ss_hot -j 1`. The offset rows over draws, the modes and loadcal benches and the crossings were not run. The untrimmed offset is now largest at ff_hot. MIR already sat above X1 there, and the larger bleed lifts it further (1.311 V against X1's 1.254 V at a 0.8 V rail, from 1.275 V, in the scratch decks of attempt 2). The offset stays far inside the trim range.
+The gain rows are from the gain runs above. The others are from `signoff sim signoff/elba.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`, `signoff sim signoff/elba.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`, `signoff sim signoff/elba.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1` `signoff sim signoff/elba.toml noise --corner tt,ss_hot -j 1` and `signoff sim signoff/elba.toml comparator --corner ff_hot,tt -j 1`. comparator_recovery_up stays open (review finding F2): it was 4.80 us at ff_hot with a 0.8 V rail and 4.75 us with 1.0 V before, and is 4.84 and 4.79 us now, while tt holds at 3.24 us. The offset rows over draws, the modes and loadcal benches and the crossings were not run. The untrimmed offset is now largest at ff_hot. MIR already sat above X1 there, and the larger bleed lifts it further (1.311 V against X1's 1.254 V at a 0.8 V rail, from 1.275 V, in the scratch decks of attempt 2). The offset stays far inside the trim range.
 
 ## What the OTA would need
 
