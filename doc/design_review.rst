@@ -273,7 +273,7 @@ The OTA sized for R1 was read once more by a reviewer who had no part in it, wit
      - minor
      - The mean is the OTA's own offset moving with the rail where the pair's Vds is lowest. A smaller mean needs more first-stage gain at low supply and cold.
      - common_mode_shift_g8 now runs over 20 draws at every corner.
-     - missed on the extracted core: 113.5 uV at ss_cold (drawn core below), and 130.3 uV on the schematic with the drawn finger splits (sim with `--schematic` and 20 draws). Pending with its figure; no attempt yet.
+     - mended on the extracted core after four recorded attempts (doc/failures/common-mode-shift.md). The shift at ss_cold was 88.8 uV on average over the draws, about 22 uV of it the drop across Sr on the non-inverting side alone and the rest the OTA's own offset moving with the rail. A copy of Sr in the force path (Sm, half the old width, as is Sr) and bleeds at 13.4 times PBIAS instead of 11.75 take it from 113.5 to 71.8 uV (3 sigma of 20 draws, sim with `--samples 20`), and 94.1 uV with a second seed, so its margin stays thin. They cost phase margin at gain 8 (55.7 to 53.3 deg at ss_cold) and mirror pole ratio (4.33 to 3.05 at ff_hot).
    * - F4 A stale pending row
      - signoff/pending still held comparator_residual at its first-cut figure.
      - doc
@@ -340,7 +340,7 @@ The OTA core is drawn in Magic (doc/layout.md) and every bench of the whole circ
      - not run before the fix
    * - common_mode_shift_g8 (F3)
      - within 100 uV
-     - 113.5 uV at ss_cold (pending)
+     - 113.5 uV at ss_cold before the Sr copy and the larger bleed, 71.8 uV with them
      - 96.7 uV at ss_cold
 
 The mirror pole ratio fell by a fifth to a quarter. The extraction puts 0.26 pF of wiring on MIR where the schematic estimated 10 fF, which is the likely cause; we have not separated it from the drawn junctions. The larger offsets come with the finger splits the layout asked for rather than from the extraction, since the schematic with those splits gives -102.5 uV at the same place and the extraction adds 1.6 uV (doc/failures/ota-layout.md). The bandwidth lost about 10 % at ss_hot to the extra capacitance on X1 and OTAO and still holds 90 % above its limit. The noise at 100 kHz rose by 0.23 nV/rtHz at tt, mostly in the load group (3.70 to 4.24 nV/rtHz, the noise bench's device groups), whose devices took new finger splits; we have not split that further.
@@ -386,6 +386,10 @@ These changes came from the cases above and from failures met while building. Th
      - the common-centroid array and Magic's poly rule
      - The calibrated offset at tt moved by about 25 uV within its half-LSB window.
      - every bench on the extracted core
+   * - A copy of Sr in each force path (Sm, with Sr at half its old width), and the bleeds at 13.4 times PBIAS
+     - F3
+     - About 2.4 deg of phase margin at gain 8 and a quarter of the mirror pole ratio (M3 carries less current), and one switch more a tap.
+     - gain (common_mode_shift_g8), loop
    * - The Rz/Cc node parks on OTAO in calibration, and Sca is as large as Sb
      - the OTA oscillated as a comparator in calibration
      - none seen

@@ -34,8 +34,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l15 sig_type=std_logic lab=PBIAS}
-T {bleed, PBIAS x 11.75: about 115 uA,} -260 -740 0 0 0.25 0.25 {}
-T {so M3 carries only about 50 uA} -260 -720 0 0 0.25 0.25 {}
+T {bleed, PBIAS x 13.4: about 130 uA,} -260 -740 0 0 0.25 0.25 {}
+T {so M3 carries only the rest of the pair's current} -260 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -640 0 1 {name=M3
 W=90
 L=0.25

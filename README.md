@@ -17,16 +17,16 @@ The picture shows the OTA core (242 by 199 um): the input pair array with its ta
  INP ──1Ω──/\/\/──+──────────/\/\/──────────────────────────── switches ── REF (0.9 V)
                   B ── Sb (on in use) ──┐
                                         BG ── OTA +       Cc + Rz, Scc open in CAL while CLK is low (Rz/Cc node parked on OTAO)
-                  A ── Sca (on in CAL) ─┘     OTA ── OTAO ──┬── Sf[k] force, open in CAL ──> tap k
+                  A ── Sca (on in CAL) ─┘     OTA ── OTAO ──┬── Sf[k] force, open in CAL ──> KEL k
                   A ───────────────────────── OTA -         └── nand3_1 (A, B = OTAO, C = CAL) ── SIGN_N ──> elba_cal
- INN ──1Ω──/\/\/──+──────────/\/\/ RFn string ── tap k ── Ss[k] sense ── OUT ──> ADC, 2 pF
+ INN ──1Ω──/\/\/──+──────────/\/\/ RFn string ── tap k ── Sm[k] (copy of Sr[k]) ── KEL k ── Ss[k] sense ── OUT ──> ADC, 2 pF
            R1n
  TRIM[6:0], CAL ──> PMOS current DAC (127.5 units, own diode) ──> Rd loads to INN, replica sink of the DAC total ──> aux pair (about gm1/7)
  IBIAS ──> bias mirror ──> OTA tails, bleed, cascode bias PCAS, second stage, DAC
  CLK 200 kHz, EN ──> elba_cal (SAR) ──> CAL, TRIM[6:0], READY
 ```
 
-No switch carries DC current into an OTA gate. In use, Sb ties the positive gate BG to node B. In calibration Sb opens, every Sf opens, and Sca ties BG to A, so both gates sit on the same node while the shunt may still carry its full current. During the first half of every clock period in calibration Scc closes, which ties X1 to OTAO through the parked Rz/Cc node, so every decision starts at the second stage's trip point and none depends on the one before. The DAC's load resistors return to INN, so the auxiliary pair's common mode follows the rail as the main pair's does, and a trim set at one rail end holds at the other.
+No switch carries DC current into an OTA gate. Sm[k] is a copy of the reference switch Sr[k] in the force path, so both halves of the network see the same switch resistance and its drop stays out of the offset when the rail moves. In use, Sb ties the positive gate BG to node B. In calibration Sb opens, every Sf opens, and Sca ties BG to A, so both gates sit on the same node while the shunt may still carry its full current. During the first half of every clock period in calibration Scc closes, which ties X1 to OTAO through the parked Rz/Cc node, so every decision starts at the second stage's trip point and none depends on the one before. The DAC's load resistors return to INN, so the auxiliary pair's common mode follows the rail as the main pair's does, and a trim set at one rail end holds at the other.
 
 ## Pins
 
