@@ -67,7 +67,7 @@ xti0 TRIMB0 VSS VSS VDD VDD TRIM0_I sky130_fd_sc_hd__inv_1
 xbias VDD VSS IBIAS NBIAS PBIAS PCAS EN_I ENB elba_bias
 xota VDD VSS OTA_INP OTA_INN AUXP AUXN OTA_OUT NBIAS PBIAS PCAS CAL_I CALB SPLIT SPLITB elba_ota
 xdac VDD VSS NBIAS TRIM6_I TRIM5_I TRIM4_I TRIM3_I TRIM2_I TRIM1_I TRIM0_I
-+ TRIMB6 TRIMB5 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CAL_I CALB AUXP AUXN INN elba_trimdac
++ TRIMB6 TRIMB5 TRIMB4 TRIMB3 TRIMB2 TRIMB1 TRIMB0 CAL_I CALB ENB AUXP AUXN INN elba_trimdac
 xnet INP INN REF OTAO OUT A B BG SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0
 + FORCE3 FORCE2 FORCE1 FORCE0 FORCEB3 FORCEB2 FORCEB1 FORCEB0 CAL_I CALB VDD VSS elba_fbnet
 

@@ -26,4 +26,58 @@ The trim's rail shift improved with the longer units: -10.9 uV at tt and -31.7 u
 
 The auxiliary pair now runs narrow and dense (27/3 on a 52.5 uA tail), which keeps it linear over the DAC's swing, and the nominal step at ss_hot fell to 157.6 uV. The row now runs over 20 draws at every corner. `signoff sim signoff/elba.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20` gives 155.9 uV at worst at tt, but 180.5 uV at ss_hot and 177.1 uV at ss_cold, with 11 of the 100 draws over 160 uV. The carry's own mismatch has a sigma of 8 to 12 uV (10.2 uV at ss_hot, mean 156.1 uV), so a nominal step near 158 uV leaves no room for it.
 
-This is not fixed yet and the row stands in signoff/pending. The DAC's swing follows the resistor corner while gm_aux/gm1 does not, so the step is largest at hot, high-resistance corners and smallest at cold, low-resistance ones, where the range is only 3 % over its 6.5 mV. A smaller step everywhere would cost that range. The fix has to narrow the spread of the step across corners, or cut the carry's mismatch with larger units or thermometer-coded top bits.
+That left the row open in signoff/pending. The DAC's swing follows the resistor corner while gm_aux/gm1 does not, so the step is largest at hot, high-resistance corners and smallest at cold, low-resistance ones, where the range is only 3 % over its 6.5 mV. A smaller step everywhere would cost that range. The fix has to narrow the spread of the step across corners, or cut the carry's mismatch with larger units or thermometer-coded top bits.
+
+## On the drawn core
+
+With the OTA extracted the carry got worse: 173.1 uV at ss_hot (sample 3), with 12 of the 100 draws at the five corners over 160 uV, in the whole sign-off run of commit 0b58c5e. `signoff sim signoff/elba.toml trim --corner tt,ss_hot --samples 20` on that commit gives the same 173.1 uV, with a mean of 160.2 uV and a sigma of 7.3 uV at ss_hot (8 of 20 draws over) and a worst of 148.2 uV at tt. Without draws (`--samples 0`, five corners) the figures were:
+
+| Corner | trim_step (uV) | Carry step (uV) | Range (mV) |
+|---|---|---|---|
+| tt | 129.0 | 133.1 | -8.06, +8.32 |
+| ss_cold | 140.6 | 150.9 | -8.68, +9.17 |
+| ss_hot | 149.3 | 157.8 | -9.29, +9.67 |
+| ff_cold | 111.4 | 111.1 | -7.06, +7.10 |
+| ff_hot | 117.5 | 116.7 | -7.56, +7.36 |
+
+A scratch deck on the same corners split the step at code 64 into its factors. The load's resistance (AUXP minus AUXN over the unit current) was 1.141, 1.204, 0.830 and 0.883 times its tt value at ss_cold, ss_hot, ff_cold and ff_hot. gm_aux/gm1 stayed between 0.125 and 0.129 and the unit current between 0.521 and 0.543 uA. The carry step divided by that resistance ratio came to 131 to 134 uV at every corner, so the spread of the step is the resistor's corner and nothing else. Its 1.45 to 1 spread between ss_hot and ff_cold is what leaves no room between the 160 uV bound at one end and the range at the other.
+
+## Attempt 1: a reference current from Vgs over the load's resistor
+
+If the unit current is a voltage over a resistor of the load's own kind, the load turns it back into a fixed share of that voltage and the resistor corner drops out of the step. The DAC's reference now comes from a small loop inside elba_trimdac. MG (nfet_01v8, 4/4) carries about 8 uA, and the follower MGF drives the top of a string of 46 load units (RG1 to RG46, 46 kOhm) until the string sits at MG's Vgs, about 0.81 V. The follower's current, about 17.5 uA at tt, flows in the lvt diode MGP, whose copies feed MG (MGL, half) and the DAC (MGO, half, into MGN). MF mirrors MGN twice into the 37-unit diode MD as before, so the units, the half unit and the replica sink are unchanged.
+
+MG's density was chosen on a scratch deck of nfet_01v8 diodes at 9.5 uA and L = 4 um over the five corners. Its Vgs spreads by 1.048 to 1 over the corners at W = 3 um and by 1.064 at W = 4 um, against 1.093 at W = 8 um and 1.13 for NBIAS itself (20/4 at 10 uA), which sit further below the zero-TC point. With the lvt PMOS mirrors at L = 1 um the step still spread by 1.19, because MGO and MGP sat at very different Vsd; at L = 4 um the product of unit current and load resistance stays within 3 % over the corners.
+
+The loop has a zero-current state. MGS (1 uA from NBIAS) starts it, and MGE pulls LOOP low while EN is low, so the loop is off with the rest of the bias and starts again at every enable. The DAC got the port ENB for it, driven from elba_core's EN inverter. MGC, a 400 um2 gate capacitor on LOOP, is meant to make that node the loop's dominant pole. We have not run an AC analysis of the loop. A scratch transient of the trim deck at ss_cold with EN rising at 2 us shows no overshoot. PDAC is within 3 mV of its operating point 8 us after EN and settled 10 us after it, where the old DAC took about 4 us. The search waits two clock periods after the synchroniser, about 20 us, before its first trial. With MGS at 0.5 uA the start took about 18 us at ss_cold, which is why it is 1 uA. Its current reaches the DAC too and is the one part of the reference that still follows IBIAS rather than Vgs, about 5 % of it.
+
+Figures from `signoff sim signoff/elba.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, with `--samples 0` for the nominal columns and `--samples 20` for the draws:
+
+| Corner | trim_step (uV) | Carry step (uV) | Carry over 20 draws: mean, sigma, worst (uV) | Range (mV) | trim_rail_shift (uV) |
+|---|---|---|---|---|---|
+| tt | 122.6 | 126.0 | 126.0, 6.3, 136.3 | -7.66, +7.91 | -0.6 |
+| ss_cold | 119.9 | 127.4 | 127.3, 6.8, 138.6 | -7.37, +7.86 | 8.9 |
+| ss_hot | 118.2 | 123.6 | 123.5, 5.7, 132.9 | -7.31, +7.70 | -5.1 |
+| ff_cold | 125.5 | 126.4 | 126.3, 6.3, 136.7 | -7.95, +7.99 | -2.5 |
+| ff_hot | 124.1 | 123.6 | 123.5, 5.3, 132.3 | -7.98, +7.78 | -8.0 |
+
+The carry now stays within 123.6 to 127.4 uV over the corners, and its worst over the 100 draws is 138.6 uV (ss_cold, sample 7), 21 uV inside the bound. The range's tightest end moved from ff_cold to ss_hot, where it is -7.31 mV, 12 % beyond its 6.5 mV. input_current_difference stays within -0.33 to +0.09 uA.
+
+Two earlier versions of the same loop were run the same way. Their nominal figures differ from the table only by the start current's share.
+
+| Version | Carry, no draws (uV) | Carry over 100 draws, worst (uV) | Range, tightest (mV) |
+|---|---|---|---|
+| MGS at 0.5 uA, no MGE, no wire loads | 118.9 to 123.4 | 144.8 (ss_cold, sample 8) | -7.03 (ss_hot) |
+| MGS at 0.5 uA, with MGE and wire loads | 118.9 to 123.4 | 134.3 (ss_cold, sample 7) | -7.03 (ss_hot) |
+| MGS at 1 uA (the design) | 123.6 to 127.4 | 138.6 (ss_cold, sample 7) | -7.31 (ss_hot) |
+
+The first two have equal nominal figures but different worst draws. Adding devices shifts which draw falls on which device, so the two runs are two sets of draws of one circuit, with sigmas of 7.5 to 9.6 uV and 5.3 to 6.7 uV at the five corners. A sigma near 10 uV at ss_cold would still put three sigma at about 157 uV.
+
+### Other rows with this DAC
+
+These runs were made on the design as committed, each at tt first. `signoff sim signoff/elba.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` meets offset_calibrated at every corner, gain and rail end, worst -94.3 uV at tt, gain 8 and a 0.8 V rail (-104.0 uV at the same place with `--corner tt` on commit 0b58c5e), and enable_to_calibrated and function as well. Supply power at tt rose from 1.676 to 1.732 mW (the same command at tt on both commits), since the reference takes about 30 uA more. `signoff sim signoff/elba.toml noise --corner tt,ss_hot --samples 0` gives 8.90 and 10.95 nV/rtHz at 100 kHz with the aux pair and DAC group at 1.94 and 2.40 nV/rtHz, as before. `signoff sim signoff/elba.toml modes loadcal --corner tt --samples 0` meets its three rows (-43.9 uV after the rail ramp, -0.32 % after the gain change, -62.4 uV under the full drop). The untrimmed offset's sigma over 20 draws at tt is 637 uV, against 627 uV on commit 0b58c5e.
+
+At the crossings (`signoff sim sweeps/crossings.toml trim --samples 0` at all eight) the range is at least 7.39 mV at either end (tt_cold_lv and ff_hot_lv), where the last crossings run (commit 05db3eb, schematic OTA) had 6.71 mV at ss_cold_rlow. The largest nominal carry is 134.9 uV at ss_cold_hv, against 127.4 uV at ss_cold with 1.62 V. The supply moves the step by about 6 % over 1.62 to 1.98 V because MGO and MF see Vds that follow VDD. The trim bench was not run with draws at the crossings.
+
+The loop's headroom is thin at ss, 0 C, 1.62 V with low passives. There the string carries 22 uA, and the operating point leaves MGF 12 mV and MGL 17 mV of Vds above Vdsat (73 and 84 mV at ss_cold). The trim figures there are still in line with the others, but a wider MGP, MGL and MGO, a wider MGF or a lower string voltage would restore the margin. That change was not made or run.
+
+With this DAC trim_step_mid is met at every corner over 20 draws, and every other trim row is met at the five corners. The row's entry in signoff/pending is still there for a whole sign-off run to confirm.
