@@ -181,11 +181,11 @@ def trimdac():
     # has a zero-current state: MGS starts it, and MGE holds it off while EN is low.
     sheet.mos("nfet", "MG", "LOOP", "VR", "VSS", "VSS", SENSE_W, 4, 1, -1400, -300,
               "Vgs across the string, 8 to 9 uA", flavour="")
-    sheet.mos("nfet", "MGF", "PGEN", "LOOP", "VR", "VSS", 100, 1, 4, -1400, -500,
+    sheet.mos("nfet", "MGF", "PGEN", "LOOP", "VR", "VSS", 200, 1, 8, -1400, -500,
               "follower into the string")
-    sheet.mos("pfet", "MGP", "PGEN", "PGEN", "VDD", "VDD", 240, 4, 8, -1400, -700, "diode, 18 uA")
-    sheet.mos("pfet", "MGL", "LOOP", "PGEN", "VDD", "VDD", 120, 4, 4, -1000, -700, "half to MG")
-    sheet.mos("pfet", "MGO", "NGEN", "PGEN", "VDD", "VDD", 120, 4, 4, -600, -700, "half to the DAC")
+    sheet.mos("pfet", "MGP", "PGEN", "PGEN", "VDD", "VDD", 480, 4, 16, -1400, -700, "diode, 18 uA")
+    sheet.mos("pfet", "MGL", "LOOP", "PGEN", "VDD", "VDD", 240, 4, 8, -1000, -700, "half to MG")
+    sheet.mos("pfet", "MGO", "NGEN", "PGEN", "VDD", "VDD", 240, 4, 8, -600, -700, "half to the DAC")
     sheet.mos("nfet", "MGS", "PGEN", "NBIAS", "VSS", "VSS", 2, 4, 1, -1000, -300,
               "start, 1 uA", flavour="")
     sheet.mos("nfet", "MGC", "VSS", "LOOP", "VSS", "VSS", 40, 10, 4, -1000, -500,

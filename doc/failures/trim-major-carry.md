@@ -44,40 +44,43 @@ A scratch deck on the same corners split the step at code 64 into its factors. T
 
 ## Attempt 1: a reference current from Vgs over the load's resistor
 
-If the unit current is a voltage over a resistor of the load's own kind, the load turns it back into a fixed share of that voltage and the resistor corner drops out of the step. The DAC's reference now comes from a small loop inside elba_trimdac. MG (nfet_01v8, 4/4) carries about 8 uA, and the follower MGF drives the top of a string of 46 load units (RG1 to RG46, 46 kOhm) until the string sits at MG's Vgs, about 0.81 V. The follower's current, about 17.5 uA at tt, flows in the lvt diode MGP, whose copies feed MG (MGL, half) and the DAC (MGO, half, into MGN). MF mirrors MGN twice into the 37-unit diode MD as before, so the units, the half unit and the replica sink are unchanged.
+If the unit current is a voltage over a resistor of the load's own kind, the load turns it back into a fixed share of that voltage and the resistor corner drops out of the step. The DAC's reference now comes from a small loop inside elba_trimdac. MG (nfet_01v8, 4/4) carries about 8 uA, and the follower MGF drives the top of a string of 46 load units (RG1 to RG46, 46 kOhm) until the string sits at MG's Vgs, about 0.81 V. The follower's current, about 17.5 uA at tt, flows in the lvt diode MGP (480/4), whose copies feed MG (MGL, half) and the DAC (MGO, half, into MGN). MF mirrors MGN twice into the 37-unit diode MD as before, so the units, the half unit and the replica sink are unchanged.
 
 MG's density was chosen on a scratch deck of nfet_01v8 diodes at 9.5 uA and L = 4 um over the five corners. Its Vgs spreads by 1.048 to 1 over the corners at W = 3 um and by 1.064 at W = 4 um, against 1.093 at W = 8 um and 1.13 for NBIAS itself (20/4 at 10 uA), which sit further below the zero-TC point. With the lvt PMOS mirrors at L = 1 um the step still spread by 1.19, because MGO and MGP sat at very different Vsd; at L = 4 um the product of unit current and load resistance stays within 3 % over the corners.
 
-The loop has a zero-current state. MGS (1 uA from NBIAS) starts it, and MGE pulls LOOP low while EN is low, so the loop is off with the rest of the bias and starts again at every enable. The DAC got the port ENB for it, driven from elba_core's EN inverter. MGC, a 400 um2 gate capacitor on LOOP, is meant to make that node the loop's dominant pole. We have not run an AC analysis of the loop. A scratch transient of the trim deck at ss_cold with EN rising at 2 us shows no overshoot. PDAC is within 3 mV of its operating point 8 us after EN and settled 10 us after it, where the old DAC took about 4 us. The search waits two clock periods after the synchroniser, about 20 us, before its first trial. With MGS at 0.5 uA the start took about 18 us at ss_cold, which is why it is 1 uA. Its current reaches the DAC too and is the one part of the reference that still follows IBIAS rather than Vgs, about 5 % of it.
+The loop has a zero-current state. MGS (1 uA from NBIAS) starts it, and MGE pulls LOOP low while EN is low, so the loop is off with the rest of the bias and starts again at every enable. The DAC got the port ENB for it, driven from elba_core's EN inverter. MGC, a 400 um2 gate capacitor on LOOP, is meant to make that node the loop's dominant pole. We have not run an AC analysis of the loop. A scratch transient of the trim deck at ss_cold with EN rising at 2 us shows no overshoot. PDAC is within 5 mV of its operating point 10 us after EN and settled 12 us after it, where the old DAC took about 4 us. The search waits two clock periods after the synchroniser, about 20 us, before its first trial. With MGS at 0.5 uA the start took about 18 us at ss_cold, which is why it is 1 uA. Its current reaches the DAC too and is the one part of the reference that still follows IBIAS rather than Vgs, about 5 % of it.
 
 Figures from `signoff sim signoff/elba.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, with `--samples 0` for the nominal columns and `--samples 20` for the draws:
 
 | Corner | trim_step (uV) | Carry step (uV) | Carry over 20 draws: mean, sigma, worst (uV) | Range (mV) | trim_rail_shift (uV) |
 |---|---|---|---|---|---|
-| tt | 122.6 | 126.0 | 126.0, 6.3, 136.3 | -7.66, +7.91 | -0.6 |
-| ss_cold | 119.9 | 127.4 | 127.3, 6.8, 138.6 | -7.37, +7.86 | 8.9 |
-| ss_hot | 118.2 | 123.6 | 123.5, 5.7, 132.9 | -7.31, +7.70 | -5.1 |
-| ff_cold | 125.5 | 126.4 | 126.3, 6.3, 136.7 | -7.95, +7.99 | -2.5 |
-| ff_hot | 124.1 | 123.6 | 123.5, 5.3, 132.3 | -7.98, +7.78 | -8.0 |
+| tt | 123.8 | 127.4 | 127.4, 6.3, 138.1 | -7.74, +7.99 | -0.8 |
+| ss_cold | 120.9 | 128.5 | 128.5, 6.8, 140.1 | -7.43, +7.92 | 8.8 |
+| ss_hot | 119.4 | 124.9 | 124.9, 5.8, 134.6 | -7.38, +7.78 | -5.5 |
+| ff_cold | 127.0 | 128.0 | 128.0, 6.3, 138.7 | -8.04, +8.09 | -2.7 |
+| ff_hot | 126.1 | 125.7 | 125.7, 5.4, 134.7 | -8.11, +7.91 | -8.3 |
 
-The carry now stays within 123.6 to 127.4 uV over the corners, and its worst over the 100 draws is 138.6 uV (ss_cold, sample 7), 21 uV inside the bound. The range's tightest end moved from ff_cold to ss_hot, where it is -7.31 mV, 12 % beyond its 6.5 mV. input_current_difference stays within -0.33 to +0.09 uA.
+The carry now stays within 124.9 to 128.5 uV over the corners, and its worst over the 100 draws is 140.1 uV (ss_cold, sample 7), 20 uV inside the bound. The range's tightest end moved from ff_cold to ss_hot, where it is -7.38 mV, 13 % beyond its 6.5 mV. input_current_difference stays within -0.33 to +0.08 uA.
 
-Two earlier versions of the same loop were run the same way. Their nominal figures differ from the table only by the start current's share.
+Three earlier versions of the same loop were run the same way. Their nominal figures differ from the table only by the start current's share and the mirrors' Vds.
 
 | Version | Carry, no draws (uV) | Carry over 100 draws, worst (uV) | Range, tightest (mV) |
 |---|---|---|---|
 | MGS at 0.5 uA, no MGE, no wire loads | 118.9 to 123.4 | 144.8 (ss_cold, sample 8) | -7.03 (ss_hot) |
 | MGS at 0.5 uA, with MGE and wire loads | 118.9 to 123.4 | 134.3 (ss_cold, sample 7) | -7.03 (ss_hot) |
-| MGS at 1 uA (the design) | 123.6 to 127.4 | 138.6 (ss_cold, sample 7) | -7.31 (ss_hot) |
+| MGS at 1 uA (commit bcf9aa6) | 123.6 to 127.4 | 138.6 (ss_cold, sample 7) | -7.31 (ss_hot) |
+| MGP, MGL, MGO and MGF twice as wide (the design) | 124.9 to 128.5 | 140.1 (ss_cold, sample 7) | -7.38 (ss_hot) |
 
 The first two have equal nominal figures but different worst draws. Adding devices shifts which draw falls on which device, so the two runs are two sets of draws of one circuit, with sigmas of 7.5 to 9.6 uV and 5.3 to 6.7 uV at the five corners. A sigma near 10 uV at ss_cold would still put three sigma at about 157 uV.
 
 ### Other rows with this DAC
 
-These runs were made on the design as committed, each at tt first. `signoff sim signoff/elba.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` meets offset_calibrated at every corner, gain and rail end, worst -94.3 uV at tt, gain 8 and a 0.8 V rail (-104.0 uV at the same place with `--corner tt` on commit 0b58c5e), and enable_to_calibrated and function as well. Supply power at tt rose from 1.676 to 1.732 mW (the same command at tt on both commits), since the reference takes about 30 uA more. `signoff sim signoff/elba.toml noise --corner tt,ss_hot --samples 0` gives 8.90 and 10.95 nV/rtHz at 100 kHz with the aux pair and DAC group at 1.94 and 2.40 nV/rtHz, as before. `signoff sim signoff/elba.toml modes loadcal --corner tt --samples 0` meets its three rows (-43.9 uV after the rail ramp, -0.32 % after the gain change, -62.4 uV under the full drop). The untrimmed offset's sigma over 20 draws at tt is 637 uV, against 627 uV on commit 0b58c5e.
+These runs were made on the design as committed, each at tt first. `signoff sim signoff/elba.toml system --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` meets offset_calibrated at every corner, gain and rail end, worst -96.2 uV at tt, gain 8 and a 0.8 V rail (-104.0 uV at the same place with `--corner tt` on commit 0b58c5e), and enable_to_calibrated and function as well. Supply power at tt rose from 1.676 to 1.734 mW (the same command at tt on both commits), since the reference takes about 30 uA more. The untrimmed offset's sigma over 20 draws at tt is 637 uV, against 627 uV on commit 0b58c5e.
 
-At the crossings (`signoff sim sweeps/crossings.toml trim --samples 0` at all eight) the range is at least 7.39 mV at either end (tt_cold_lv and ff_hot_lv), where the last crossings run (commit 05db3eb, schematic OTA) had 6.71 mV at ss_cold_rlow. The largest nominal carry is 134.9 uV at ss_cold_hv, against 127.4 uV at ss_cold with 1.62 V. The supply moves the step by about 6 % over 1.62 to 1.98 V because MGO and MF see Vds that follow VDD. The trim bench was not run with draws at the crossings.
+The noise, modes and loadcal benches were run on commit bcf9aa6, before the loop's devices were widened, and not again. `signoff sim signoff/elba.toml noise --corner tt,ss_hot --samples 0` gave 8.90 and 10.95 nV/rtHz at 100 kHz with the aux pair and DAC group at 1.94 and 2.40 nV/rtHz, as before. `signoff sim signoff/elba.toml modes loadcal --corner tt --samples 0` met its three rows (-43.9 uV after the rail ramp, -0.32 % after the gain change, -62.4 uV under the full drop).
 
-The loop's headroom is thin at ss, 0 C, 1.62 V with low passives. There the string carries 22 uA, and the operating point leaves MGF 12 mV and MGL 17 mV of Vds above Vdsat (73 and 84 mV at ss_cold). The trim figures there are still in line with the others, but a wider MGP, MGL and MGO, a wider MGF or a lower string voltage would restore the margin. That change was not made or run.
+At the crossings (`signoff sim sweeps/crossings.toml trim --samples 0` at all eight) the range is at least 7.46 mV at either end (tt_cold_lv, and 7.54 mV at ff_hot_lv), where the last crossings run (commit 05db3eb, schematic OTA) had 6.71 mV at ss_cold_rlow. The largest nominal carry is 136.5 uV at ss_cold_hv, against 128.5 uV at ss_cold with 1.62 V. The supply moves the step by about 6 % over 1.62 to 1.98 V because MGO and MF see Vds that follow VDD. The trim bench was not run with draws at the crossings.
+
+The loop's headroom is least at ss, 0 C, 1.62 V with low passives, where the string carries 22 uA. With MGP at 240/4, MGL and MGO at 120/4 and MGF at 100/1 (commit bcf9aa6) the operating point there left MGF 12 mV and MGL 17 mV of Vds above Vdsat. At twice those widths they keep 60 and 64 mV (operating point of the crossing's trim deck).
 
 With this DAC trim_step_mid is met at every corner over 20 draws, and every other trim row is met at the five corners. The row's entry in signoff/pending is still there for a whole sign-off run to confirm.
