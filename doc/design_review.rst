@@ -259,9 +259,9 @@ The OTA sized for R1 was read once more by a reviewer who had no part in it, wit
    * - F1 The DAC's largest carry exceeds 160 uV at slow corners over mismatch
      - `signoff sim signoff/elba.toml trim --corner ss_hot,ss_cold --samples 20`: the step from code 63 to 64 reaches 180.5 uV at ss_hot (8 of 20 draws over 160 uV, 157.6 uV without mismatch) and 177.1 uV at ss_cold. The row ran at tt only, where it is 155.9 uV.
      - serious
-     - Not mended yet. The DAC's swing follows the resistor corner while gm_aux/gm1 does not, so the nominal step must come down at hot, high-resistor corners, or the carry's own mismatch be cut (larger units, or thermometer-coded top bits).
-     - trim_step_mid now runs over 20 draws at every corner.
-     - open: 180.5 uV at ss_hot, 11 of 100 draws over 160 uV at the five corners (`signoff sim signoff/elba.toml trim gain --samples 20` at the five corners, as CI runs it); listed in signoff/pending with that figure.
+     - The DAC's reference current now comes from a small loop inside the DAC that holds the Vgs of a 4/4 nfet across a string of 46 load-resistor units, so the unit current scales inversely with the load resistors and the resistor corner drops out of the step. A 1 uA start current from NBIAS and an ENB switch hold the loop off while EN is low.
+     - trim_step_mid runs over 20 draws at every corner.
+     - mended on the extracted core: the nominal carry is 124.9 to 128.5 uV at the five corners and the worst of 100 draws 140.1 uV at ss_cold, with the range at least -7.38/+7.78 mV (sim with `--samples 20` and 0 at the five corners, doc/failures/trim-major-carry.md). Supply power rose from 1.676 to 1.734 mW at tt.
    * - F2 The comparator is slow to recover from a large opposite decision
      - In calibration X1 carries about 11 pF of M6's gate and swings far on every decision. A step in the planted offset from -4 mV to +40 uV takes 7.4 us to decide at tt and 6.6 us at ss_hot, against a 5 us clock period. In the whole circuit with offsets planted near the code-96 boundary, the search skips code 96 at ss_hot, and the calibrated offset reaches -175.6 uV at tt and -225.5 uV at ss_hot with no mismatch (system bench with a planted source at the inverting gate, 15 and 25 uV steps).
      - serious
@@ -390,6 +390,10 @@ These changes came from the cases above and from failures met while building. Th
      - F3
      - About 2.4 deg of phase margin at gain 8 and a quarter of the mirror pole ratio (M3 carries less current), and one switch more a tap.
      - gain (common_mode_shift_g8), loop
+   * - The DAC's reference current from a Vgs-over-resistor loop in the DAC, with its own start current and an enable switch
+     - F1
+     - About 0.06 mW at tt, and the DAC settles in about 12 us after EN instead of 4 us, well before the search's first trial.
+     - trim (trim_step_mid, trim_range_low, trim_range_high), system
    * - The Rz/Cc node parks on OTAO in calibration, and Sca is as large as Sb
      - the OTA oscillated as a comparator in calibration
      - none seen
