@@ -273,7 +273,7 @@ The OTA sized for R1 was read once more by a reviewer who had no part in it, wit
      - minor
      - The mean is the OTA's own offset moving with the rail where the pair's Vds is lowest. A smaller mean needs more first-stage gain at low supply and cold.
      - common_mode_shift_g8 now runs over 20 draws at every corner.
-     - mended on the extracted core after four recorded attempts (doc/failures/common-mode-shift.md). The shift at ss_cold was 88.8 uV on average over the draws, about 22 uV of it the drop across Sr on the non-inverting side alone and the rest the OTA's own offset moving with the rail. A copy of Sr in the force path (Sm, half the old width, as is Sr) and bleeds at 13.4 times PBIAS instead of 11.75 take it from 113.5 to 71.8 uV (3 sigma of 20 draws, sim with `--samples 20`), and 94.1 uV with a second seed, so its margin stays thin. They cost phase margin at gain 8 (55.7 to 53.3 deg at ss_cold) and mirror pole ratio (4.33 to 3.05 at ff_hot).
+     - mended on the extracted core after four recorded attempts (doc/failures/common-mode-shift.md). The shift at ss_cold was 88.8 uV on average over the draws, about 22 uV of it the drop across Sr on the non-inverting side alone and the rest the OTA's own offset moving with the rail. A copy of Sr in the force path (Sm, half the old width, as is Sr) and bleeds at 13.4 times PBIAS instead of 11.75 take it from 113.5 to 71.8 uV (3 sigma of 20 draws, sim with `--samples 20`) and to 78.6 uV in the CI run of 4931909 with the other changes, and 94.1 uV with a second seed, so its margin stays thin. They cost phase margin at gain 8 (55.7 to 53.3 deg at ss_cold) and mirror pole ratio (4.33 to 3.05 at ff_hot).
    * - F4 A stale pending row
      - signoff/pending still held comparator_residual at its first-cut figure.
      - doc
@@ -292,58 +292,76 @@ The reviewer found the operating points at twelve corners inside the ranges to h
 The drawn core
 --------------
 
-The OTA core is drawn in Magic (doc/layout.md) and every bench of the whole circuit simulates its extraction, with the trim DAC, the network and the bias on their schematics. `signoff run signoff/elba_ota.toml` finds no DRC error in either of the kit's decks, matches the layout to the schematic, and gives 6.01 to 8.02 nV/rtHz for the OTA alone at 100 kHz (ota_noise, worst at ss_hot). It catches the planted layout fault (one unit of M1 with its drain on MIR) by LVS. The table compares the rows that see the OTA on its extraction (whole sign-off run with the OTA drawn, `signoff run signoff/elba.toml`) with the schematic's CI run. Offsets are worst of the corners, gains and rail ends, and the draws are those of the row.
+The OTA core is drawn in Magic (doc/layout.md) and every bench of the whole circuit simulates its extraction, with the trim DAC, the network and the bias on their schematics. `signoff run signoff/elba_ota.toml` finds no DRC error in either of the kit's decks, matches the layout to the schematic, and gives 5.78 to 7.80 nV/rtHz for the OTA alone at 100 kHz (ota_noise, worst at ss_hot). It catches the planted layout fault (one unit of M1 with its drain on MIR) by LVS.
+
+The first whole run on the extraction (commit 0b58c5e) met every locked row but missed three own rows: comparator_recovery_up (4.80 us at ff_hot), common_mode_shift_g8 (113.5 uV at ss_cold) and trim_step_mid (173.1 uV at ss_hot). Each was then mended outside the drawn OTA, with its attempts in its failure note: the sign reader became a nand3_1 with OTAO on two inputs (F2), Sr got a copy in the force path and the bleeds went to 13.4 times PBIAS (F3), and the DAC took its reference current from Vgs over load-type resistors (F1). The table gives the rows that see the OTA in the clean-clone CI run of commit 4931909 (the README's results table), beside the first extracted run and the schematic's CI run. Offsets are worst of the corners, gains and rail ends, and the draws are those of the row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 27 27
+   :widths: 24 14 22 20 20
 
    * - Row
      - Limit
-     - Extracted core
-     - Schematic (CI run)
+     - Extracted, CI run of 4931909
+     - Extracted, 0b58c5e
+     - Schematic, CI run of 535e287
    * - noise_100k
      - at most 18 nV/rtHz
-     - 8.90 at tt, 10.95 at ss_hot
-     - 8.67 at tt, 10.75 at ss_hot
+     - 8.73 at tt, 10.78 at ss_hot
+     - 8.90, 10.95
+     - 8.67, 10.75
    * - bandwidth_g64 (D3)
      - at least 500 kHz
-     - 949 kHz at ss_hot
-     - 1050 kHz at ss_hot
+     - 1009 kHz at ss_hot
+     - 949 kHz
+     - 1050 kHz
    * - phase_margin_g8, phase_margin_g64
      - at least 50 deg
-     - 55.7 and 78.9 deg at ss_cold
-     - 55.2 and 78.5 deg at ss_cold
+     - 53.3 and 76.3 deg at ss_cold
+     - 55.7 and 78.9 deg
+     - 55.2 and 78.5 deg
    * - mirror_pole_ratio (E2)
      - at least 2
-     - 4.33 at ff_hot, 5.35 at tt
-     - 5.83 at ff_hot, 6.63 at tt
+     - 3.05 at ff_hot, 5.05 at tt
+     - 4.33, 5.35
+     - 5.83, 6.63
    * - offset_calibrated
      - within 250 uV
-     - -104.0 uV at tt, gain 8, 0.8 V rail
-     - -77.9 uV at the same place
+     - -80.5 uV at tt, gain 8, 0.8 V rail
+     - -104.0 uV
+     - -77.9 uV
    * - offset_calibrated_mismatch
      - within 250 uV
-     - -129.8 uV, worst of 80 draws at tt
-     - 92.2 uV, worst of 80
-   * - comparator_residual, load_term_g8
-     - within 20 uV
-     - -17.3 uV at ss_cold with the nand2 reader (-13.2 uV with the nand3), 12.7 uV at ff_hot
-     - -17.4 uV, 13.0 uV
+     - -78.1 uV, worst of 80 draws at tt
+     - -129.8 uV
+     - 92.2 uV
    * - gain_error_g64
      - within 2.5 %
-     - -1.00 %, worst of 100 at ss_cold
-     - -1.03 %, worst of 100
+     - -0.97 %, worst of 100 at ss_cold
+     - -1.00 %
+     - -1.03 %
+   * - comparator_residual, load_term_g8
+     - within 20 uV
+     - -13.2 uV at ss_cold, 13.0 uV at ff_hot
+     - -17.3 uV, 12.7 uV
+     - -17.4 uV, 13.0 uV
    * - comparator_recovery_up (F2)
      - at most 4 us
-     - 3.23 us at tt, 4.80 us at ff_hot with the nand2 reader; 2.59 and 3.46 us with the nand3
-     - not run before the fix
+     - 3.47 us at ff_hot, 2.59 us at tt
+     - 4.80 us, 3.23 us
+     - not run
    * - common_mode_shift_g8 (F3)
      - within 100 uV
-     - 113.5 uV at ss_cold before the Sr copy and the larger bleed, 71.8 uV with them
-     - 96.7 uV at ss_cold
+     - 78.6 uV at ss_cold
+     - 113.5 uV
+     - 96.7 uV
+   * - trim_step_mid (F1)
+     - at most 160 uV
+     - 140.3 uV at ss_cold, worst of 100
+     - 173.1 uV
+     - 180.5 uV
 
-The mirror pole ratio fell by a fifth to a quarter. The extraction puts 0.26 pF of wiring on MIR where the schematic estimated 10 fF, which is the likely cause; we have not separated it from the drawn junctions. The larger offsets come with the finger splits the layout asked for rather than from the extraction, since the schematic with those splits gives -102.5 uV at the same place and the extraction adds 1.6 uV (doc/failures/ota-layout.md). The bandwidth lost about 10 % at ss_hot to the extra capacitance on X1 and OTAO and still holds 90 % above its limit. The noise at 100 kHz rose by 0.23 nV/rtHz at tt, mostly in the load group (3.70 to 4.24 nV/rtHz, the noise bench's device groups), whose devices took new finger splits; we have not split that further.
+Drawing the core cost about a fifth of the mirror pole ratio, and 10 % of the bandwidth at ss_hot in the first extracted run (1009 kHz now). The extraction puts 0.26 pF of wiring on MIR where the schematic estimated 10 fF, which is the likely cause of the first; we have not separated it from the drawn junctions. The larger bleed then took another quarter of the ratio, since M3 carries less current, and 2.4 deg of phase margin at gain 8, so the mirror pole now has 53 % of margin at ff_hot and the gain-8 loop 3.3 deg. The offsets of the first extracted run came with the finger splits the layout asked for rather than from the extraction (doc/failures/ota-layout.md).
 
 Changes since the plan
 ----------------------

@@ -31,4 +31,4 @@ We widened M1 and M2 from 480 to 486 um so that both pairs share the 13.5 um fin
 
 `signoff run signoff/elba_ota.toml` finds no DRC error in either of the kit's decks and matches the layout to the schematic. Its planted fault wires the drain of one unit of M1 to the MIR track, which LVS catches. The extraction (capacitance only) carries 5.29 pF of wiring. The largest parts are on OTAO (1.73 pF), X1 (0.93 pF, of which 0.28 pF couples to OTAO inside M6) and TAIL (0.41 pF). MIR carries 0.26 pF, about as much as S3 and S4.
 
-Magic's extraction lists every finger as its own transistor, about 600 of them. A system run on that netlist took about 95 core-seconds (667 for the seven runs of `signoff sim signoff/elba.toml system --corner tt --samples 0 -j 1`), against about 18 on the schematic. The benches therefore simulate build/layout/elba_ota.spice, which elba/extracted_netlist.py writes from signoff's own extraction by merging the parallel fingers of each device into one instance with m = n. Their junction areas and perimeters are summed, n is passed to the kit's models as mult too (they draw mismatch from the square root of l·w·mult), and each group takes the name of its schematic device. The system bench at tt gave the same code and the same offsets on both netlists (-104.05 uV at gain 8 and a 0.8 V rail on each), and a system run now takes about 14 core-seconds (98 for the same seven runs with `-j 7`).
+Magic's extraction lists every finger as its own transistor, about 600 of them. A system run on that netlist took about 95 core-seconds (667 for the seven runs of `signoff sim signoff/elba.toml system --corner tt --samples 0 -j 1`), against about 18 on the schematic. The benches therefore simulate build/layout/elba_ota.spice, which elba/extracted_netlist.py writes from signoff's own extraction by merging the parallel fingers of each device into one instance with m = n. Their junction areas and perimeters are summed, n is passed to the kit's models as mult too (they draw mismatch from the square root of l·w·mult), and each group takes the name of its schematic device. The system bench at tt gave the same code and the same offsets on both netlists (-104.05 uV at gain 8 and a 0.8 V rail on each), and a system run now takes about 15 core-seconds (106 for the same seven runs with `-j 7` at commit 4931909).

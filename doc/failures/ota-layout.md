@@ -10,7 +10,7 @@ With the OTA's layout key on, every bench simulated Magic's extraction, which li
 
 We first tried Magic's own `ext2spice merge aggressive`. It wrote one device a group with M = n, but for some groups (M2, M4, MC3) it also summed the whole net's junction area into that one device, so ngspice would have counted those junctions n times, and the net names it gave the inner nodes (pair/MIR) were not the schematic's. We dropped it.
 
-The fix is elba/extracted_netlist.py, which reads signoff's own extraction (schematic net names, one line a finger) and merges each group of parallel fingers into one instance with m = n and mult = n, with junction areas and perimeters summed and turned to the other side where a finger is drawn source for drain. Each group takes its schematic device's name. On the system bench at tt the merged and the per-finger netlists gave the same code and offsets (-104.05 uV at gain 8 and a 0.8 V rail on both), and a run takes about 14 core-seconds.
+The fix is elba/extracted_netlist.py, which reads signoff's own extraction (schematic net names, one line a finger) and merges each group of parallel fingers into one instance with m = n and mult = n, with junction areas and perimeters summed and turned to the other side where a finger is drawn source for drain. Each group takes its schematic device's name. On the system bench at tt the merged and the per-finger netlists gave the same code and offsets (-104.05 uV at gain 8 and a 0.8 V rail on both), and a run takes about 14 core-seconds (15 with the later DAC and bias changes).
 
 ## The offset code moved with the finger splits
 
