@@ -118,7 +118,7 @@ The noise bench's post-processor splits the input-referred density at 100 kHz by
 | other | 0.44 | 0.60 |
 | total | 8.73 | 10.78 |
 
-The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 0b58c5e, with the extracted OTA, before the nand3 reader, the Sr copy, the larger bleed and the DAC's new reference) met every row at all eight crossings but one: comparator_recovery_up was 4.80 us at fast, hot, 1.62 V with high passives, as it was then at ff_hot. The tightest of the rest were trim_range_low at -6.57 mV (ss, 0 C, 1.62 V, low passives; limit -6.5 mV), the mirror pole ratio at 4.41 and load_term_g8 at 15.5 uV. It has not been run on the present circuit.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 9300bf3, the circuit of the table's run, with the extracted OTA) met every row at all eight crossings. The tightest were phase_margin_g8 at 52.3 deg (ff, 0 C, 1.62 V, low passives, 1.0 V rail), the mirror pole ratio at 3.21 (ff, 110 C, 1.62 V), comparator_recovery_up at 3.48 us and load_term_g8 at 15.8 uV.
 
 The network's planted fault, a gain-8 tap one unit late, is applied to a copy by `signoff run` and caught by gain_error_g8. The fault that the plan first named for the network, OUT sensed on the OTA side of Sf, moves that row by only about 1 % and is not caught; doc/failures has the runs. The layout's planted fault wires the drain of one unit of M1 to the MIR track, and LVS catches it in the OTA's own configuration.
 
