@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ELBA was reviewed by reading before any circuit was drawn, and a second reading found three more cases. The first cut was then reviewed as a whole circuit (E1 to E12), the OTA revised for it was read once more (R1 to R5), and the OTA mended for R1 a third time (F1 to F5). Each finding below keeps its failing case, its severity, the fix now in the design, and the test or run in this project that shows the fix, with its state. Figures name the run that made them. Up to the review of the mended OTA they are from the schematic, and "CI run" there is the clean-clone `.ci/run` of commit 535e287, whose `signoff run signoff/elba.toml` then filled the README's results table. "Crossings" is `make crossings` (doc/crossings.md, schematic), and "sim" is a `signoff sim signoff/elba.toml BENCH` at the corner given, with no mismatch draw. The section on the drawn core quotes the whole sign-off run with the OTA extracted, which now fills the README's table.
+The plan of ELBA was reviewed by reading before any circuit was drawn, and a second reading found three more cases. The first cut was then reviewed as a whole circuit (E1 to E12), the OTA revised for it was read once more (R1 to R5), and the OTA mended for R1 a third time (F1 to F5). Each finding below keeps its failing case, its severity, the fix now in the design, and the test or run in this project that shows the fix, with its state. Figures name the run that made them. Up to the review of the mended OTA they are from the schematic, and "CI run" there is the clean-clone `.ci/run` of commit 535e287, whose `signoff run signoff/elba.toml` then filled the README's results table. "Crossings" there is the `make crossings` run of commit 05db3eb on the schematic (doc/crossings.md now holds the run of the present circuit), and "sim" is a `signoff sim signoff/elba.toml BENCH` at the corner given, with no mismatch draw. The section on the drawn core quotes the whole sign-off run with the OTA extracted, which now fills the README's table.
 
 First review
 ------------
