@@ -9,7 +9,6 @@ Each group takes the name of the schematic device on the same nets, so @m probes
 
 import argparse
 import sys
-from collections import OrderedDict
 
 
 def read_lines(path):
@@ -72,7 +71,7 @@ def main():
         sys.exit(f"{args.extracted}: ports {' '.join(header[2:])} differ from the schematic's")
     names = schematic_names(schematic_body)
 
-    groups = OrderedDict()
+    groups = {}
     others = []
     for line in body:
         words = line.split()

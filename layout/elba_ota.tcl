@@ -939,18 +939,11 @@ proc top_place {cell name x y} {
     identify $name
 }
 
-# metal2 to metal3 at (x, y)
-proc top_via2 {x y} {
-    top_paint metal2 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
-    top_paint metal3 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
-    top_paint via2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-}
-
-# metal3 to metal4 at (x, y)
-proc top_via3 {x y} {
-    top_paint metal3 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
-    top_paint metal4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
-    top_paint via3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+# via between two metals at (x, y), for example metal2 via2 metal3
+proc top_via {lower cut upper x y} {
+    top_paint $lower [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    top_paint $upper [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    top_paint $cut [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
 }
 
 proc top_port {net x1 y1 x2 y2} {
@@ -992,25 +985,25 @@ foreach {net pair_x load_x track} [list \
     top_paint metal2 [expr {$pair_x - 0.6}] 141.0 [expr {$pair_x + 0.6}] [expr {$track + 0.7}]
     top_paint metal2 [expr {$load_x - 0.6}] [expr {$track - 0.7}] [expr {$load_x + 0.6}] [expr {$load_y + 0.5}]
     top_paint metal3 [expr {$load_x - 0.7}] [expr {$track - 0.4}] [expr {$pair_x + 0.7}] [expr {$track + 0.4}]
-    top_via2 $pair_x $track
-    top_via2 $load_x $track
+    top_via metal2 via2 metal3 $pair_x $track
+    top_via metal2 via2 metal3 $load_x $track
 }
 
 # X1 on to M6's gates: the same track straight into the second stage's pin
 top_paint metal3 110.43 [expr {$x1_track - 0.4}] [expr {$out_x + 1.0}] [expr {$x1_track + 0.4}]
-top_via2 [expr {$out_x + 1.0}] $x1_track
+top_via metal2 via2 metal3 [expr {$out_x + 1.0}] $x1_track
 
 # NBIAS: pair's left pin across the pair on metal3, then up on metal4 to the second stage
 set nbias_pair 45.75
 set nbias_out [expr {$out_y + 38.0}]
 set nbias_x [expr {$out_x - 3.0}]
-top_via2 0.9 $nbias_pair
+top_via metal2 via2 metal3 0.9 $nbias_pair
 top_paint metal3 0.2 [expr {$nbias_pair - 0.4}] [expr {$nbias_x + 0.4}] [expr {$nbias_pair + 0.4}]
-top_via3 $nbias_x $nbias_pair
+top_via metal3 via3 metal4 $nbias_x $nbias_pair
 top_paint metal4 [expr {$nbias_x - 0.4}] $nbias_pair [expr {$nbias_x + 0.4}] $nbias_out
-top_via3 $nbias_x $nbias_out
+top_via metal3 via3 metal4 $nbias_x $nbias_out
 top_paint metal3 $nbias_x [expr {$nbias_out - 0.4}] [expr {$out_x + 1.0}] [expr {$nbias_out + 0.4}]
-top_via2 [expr {$out_x + 1.0}] $nbias_out
+top_via metal2 via2 metal3 [expr {$out_x + 1.0}] $nbias_out
 
 # Supplies: metal2 jumpers in the channel between the columns
 set load_top [expr {$load_y + 47.2}]
