@@ -7,7 +7,7 @@ BUILD := build
 CELLS := elba_ota elba_bias elba_trimdac elba_fbnet
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist layout layout-plot rtl demo test results crossings clean
+.PHONY: all netlist layout layout-plot rtl flow demo test results crossings clean
 
 all: netlist rtl layout
 
@@ -43,6 +43,10 @@ $(BUILD)/layout/elba_ota.spice: $(BUILD)/extracted/elba_ota.spice elba/extracted
 PYTHON_EXE ?= python3
 layout-plot: $(BUILD)/layout/elba_ota.gds
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) -m elba.plot_layout $< doc/plots/ota_layout.png
+
+# elba_cal through the stock OpenROAD flow on sky130hd, with slack at the slow and fast corners
+flow:
+	sh flow/run_flow.sh
 
 # whole circuit at the typical corner: calibration code, time to READY, offset and output
 demo: all
