@@ -7,7 +7,7 @@ BUILD := build
 CELLS := elba_ota elba_bias elba_trimdac elba_fbnet
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist layout layout-plot rtl flow demo test results crossings clean
+.PHONY: all netlist layout layout-plot rtl flow system-gate demo test results crossings clean
 
 all: netlist rtl layout
 
@@ -47,6 +47,10 @@ layout-plot: $(BUILD)/layout/elba_ota.gds
 # elba_cal through the stock OpenROAD flow on sky130hd, with slack at the slow and fast corners
 flow:
 	sh flow/run_flow.sh
+
+# the system bench at tt with the routed elba_cal in place of its RTL, outside CI
+system-gate: all flow
+	sweeps/system_gate.sh > doc/system_gate.md.new; status=$$?; mv doc/system_gate.md.new doc/system_gate.md; exit $$status
 
 # whole circuit at the typical corner: calibration code, time to READY, offset and output
 demo: all
