@@ -30,6 +30,10 @@ foreach code 64 63 0 127 104 24
   if $code = 64
     let input_difference = 1e6 * ((v(sn) - v(inn)) - (v(inpx) - v(inp)))
     set input_difference = $&input_difference
+    let input_inp = 1e6 * (v(inpx) - v(inp))
+    let input_inn = 1e6 * (v(sn) - v(inn))
+    set input_inp = $&input_inp
+    set input_inn = $&input_inn
   end
 end
 
@@ -44,6 +48,8 @@ echo trim_min_mv = $&low
 echo trim_max_mv = $&high
 echo trim_step_mid_uv = $&step_mid
 echo input_current_diff_ua = $input_difference
+echo input_current_inp_ua = $input_inp
+echo input_current_inn_ua = $input_inn
 
 * a 5 mV trim step (code 64 to 104) at both ends of the rail: its change is an offset
 * that comes back when the rail moves after calibration

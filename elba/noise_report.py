@@ -140,6 +140,16 @@ def report(spectrum_path, devices_path):
     # The groups must account for the whole input noise
     total = figures["vn_100k_nv"] * 1e-9
     figures["group_sum_error_pct"] = (input_power / total**2 - 1) * 100
+
+    # Band noise of each group, referred to the input by the gain at every frequency
+    gain_curve = onoise / inoise
+    band_power = 0.0
+    for group in GROUPS:
+        band = spectrum.integrate(frequency, np.sqrt(group_power[group]) / gain_curve, *BAND)
+        figures[f"group_{group}_int_uv"] = band * 1e6
+        band_power += band**2
+    total = figures["vn_int_uv"] * 1e-6
+    figures["group_int_sum_error_pct"] = (band_power / total**2 - 1) * 100
     return figures
 
 
@@ -161,10 +171,11 @@ def main(argv=None):
         print(f"noise_report: {error}", file=sys.stderr)
         return 1
 
-    error = figures["group_sum_error_pct"]
-    if abs(error) > SUM_TOLERANCE_PCT:
-        print(f"noise_report: device groups add to {error:+.2f}% of the total noise at 100 kHz", file=sys.stderr)
-        return 1
+    for name, where in (("group_sum_error_pct", "at 100 kHz"), ("group_int_sum_error_pct", "from 1 kHz to 500 kHz")):
+        error = figures[name]
+        if abs(error) > SUM_TOLERANCE_PCT:
+            print(f"noise_report: device groups add to {error:+.2f}% of the total noise {where}", file=sys.stderr)
+            return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

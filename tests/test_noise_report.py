@@ -101,11 +101,35 @@ def test_flicker_in_the_pair(tmp_path):
     assert figures["vn_int_uv"] == pytest.approx(math.sqrt(expected) * 1e6, rel=1e-4)
 
 
+@pytest.mark.parametrize("flicker_corner", [0.0, 10e3])
+def test_group_band_noise(tmp_path, flicker_corner):
+    make_run(tmp_path, flicker_corner=flicker_corner)
+    figures = noise_report.report(tmp_path / "noise_spectrum.dat", tmp_path / "noise_devices.dat")
+    for group, (density, _) in GROUPS.items():
+        band = 499e3 + (flicker_corner * math.log(500) if group == "pair" else 0)
+        assert figures[f"group_{group}_int_uv"] == pytest.approx(density * 1e-3 * math.sqrt(band), rel=1e-4), group
+    assert abs(figures["group_int_sum_error_pct"]) < 1e-3
+
+
+def test_band_noise_follows_the_gain(tmp_path):
+    # A gain that halves above 100 kHz must not change the input-referred band noise
+    make_run(tmp_path)
+    for name in ("noise_spectrum.dat", "noise_devices.dat"):
+        table = read(tmp_path / name)
+        scale = np.where(table.x > 100e3, 0.5, 1.0)
+        write(tmp_path / name, table.names,
+              [table[column] * (1 if column in ("frequency", "inoise_spectrum") else scale) for column in table.names])
+    figures = noise_report.report(tmp_path / "noise_spectrum.dat", tmp_path / "noise_devices.dat")
+    assert figures["group_res_int_uv"] == pytest.approx(7e-3 * math.sqrt(499e3), rel=1e-4)
+    assert figures["vn_int_uv"] == pytest.approx(math.sqrt(143e-6 * 499e3), rel=1e-4)
+
+
 def test_main_prints_every_figure(tmp_path, capsys):
     make_run(tmp_path)
     assert noise_report.main(["--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     expected = ["vn_1k_nv", "vn_100k_nv", "vn_int_uv"] + [f"group_{group}_nv" for group in GROUPS]
+    expected += [f"group_{group}_int_uv" for group in GROUPS]
     assert set(expected) <= set(printed)
     assert float(printed["group_res_nv"]) == pytest.approx(7.0, rel=1e-5)
 
