@@ -7,7 +7,7 @@ BUILD := build
 CELLS := elba_ota elba_bias elba_trimdac elba_fbnet
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist layout layout-plot rtl demo test results crossings clean
+.PHONY: all netlist layout layout-plot rtl demo test results datasheet crossings clean
 
 all: netlist rtl layout
 
@@ -57,6 +57,20 @@ test: all
 # README results table from the last sign-off run; LABEL names that run
 results:
 	$(PYTHON) -m elba.results_table $(BUILD)/signoff/elba --label "$(LABEL)"
+
+# datasheet tables and plots from a sign-off run; LABEL names that run. signoff run leaves out the
+# step bench because no row uses it, so its five corners are simulated here first.
+# The plots need matplotlib in $(PYTHON).
+RUN ?= $(BUILD)/signoff/elba
+SHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SHEET_STEP := $(SHEET_CORNERS:%=$(BUILD)/datasheet/step_%)
+datasheet:
+	@test -n "$(LABEL)" || { echo "datasheet: give LABEL, the name of the run in $(RUN)"; exit 1; }
+	for corner in $(SHEET_CORNERS); do \
+	  signoff sim signoff/elba.toml step --corner $$corner -j 2 --samples 0 --out $(BUILD)/datasheet/step_$$corner || exit 1; \
+	done
+	$(PYTHON) -m elba.datasheet $(RUN) --label "$(LABEL)" --plots doc/plots $(SHEET_STEP:%=--extra %) \
+	  --extra-label "signoff sim signoff/elba.toml step --corner CORNER -j 2 --samples 0 at the five corners on commit $$(git rev-parse --short HEAD)"
 
 # the shortest bench of each block at the crossings of the ranges, outside CI; misses are written too
 crossings: all
