@@ -150,8 +150,8 @@ class Runs:
                     if source is self.extra:
                         self.extra_files.add(name)
                     return folder / name
-        raise DatasheetError(f"no {name} of the {bench} bench at {corner} {wanted or ''} in {self.run} "
-                             f"or the extra runs".replace("  ", " "))
+        where = " ".join([corner] + [f"{key}={value}" for key, value in wanted.items()])
+        raise DatasheetError(f"no {name} of the {bench} bench at {where} in {self.run} or the extra runs")
 
 
 @dataclasses.dataclass
@@ -176,13 +176,12 @@ def characteristics():
         Item("Input noise density", "1 kHz, gain 64", "nV/rtHz", row="noise_1k"),
         Item("Integrated input noise", "1 kHz to 500 kHz, gain 64", "uV rms", row="noise_integrated"),
     ]
-    for gain, rail, end in ((8, "0.8", "low"), (8, "1.0", "high"), (64, "0.8", "low"), (64, "1.0", "high")):
-        if gain == 64:
-            items.append(Item("Offset before calibration", f"gain 64, rail {rail} V, trim at mid-scale", "uV",
-                              bench="trim", figure="vos_pre_uv", wanted={"vrail": rail}, nominal_only=True))
-        else:
-            items.append(Item("Offset before calibration", f"gain 8, rail {rail} V, trim at mid-scale", "uV",
-                              bench="ac", figure=f"vos_pre_g8_{end}_uv"))
+    for rail, end in (("0.8", "low"), ("1.0", "high")):
+        items.append(Item("Offset before calibration", f"gain 8, rail {rail} V, trim at mid-scale", "uV",
+                          bench="ac", figure=f"vos_pre_g8_{end}_uv"))
+    for rail in ("0.8", "1.0"):
+        items.append(Item("Offset before calibration", f"gain 64, rail {rail} V, trim at mid-scale", "uV",
+                          bench="trim", figure="vos_pre_uv", wanted={"vrail": rail}, nominal_only=True))
     items.append(Item("Offset before calibration, sigma", "20 draws at tt, gain 64", "uV",
                       row="offset_uncalibrated_sigma", typical_only=True))
     for gain in (8, 64):
@@ -319,7 +318,7 @@ def evaluate(runs, item, limits):
         "min": None if item.typical_only else min(values),
         "typ": " to ".join([typical_text[0], typical_text[-1]]) if len(typical_text) > 1 else typical_text[0],
         "max": None if item.typical_only else max(values),
-        "limit": limit_text(row) if (item.row or item.limit_row) else "none",
+        "limit": limit_text(row),
         "run": describe(found, bench, {origin for _, _, origin in found}),
     }
 
@@ -394,7 +393,9 @@ def model_section(runs):
     rows = runs.values.get("model_agreement")
     if not rows:
         return f"The model's rows are not in the run that these tables come from, {runs.label}."
-    lines = ["| Corner | Code error (codes) |", "|---|---|"]
+    lines = [f"From {runs.label}. The code error is the model's final calibration code less that of the "
+             "transistors (extracted OTA, rest schematic), and the parameters are those that the model bench printed.",
+             "", "| Corner | Code error (codes) |", "|---|---|"]
     for where, value, _, _ in rows:
         lines.append(f"| {where} | {number(value)} |")
     parameters = {}
