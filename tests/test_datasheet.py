@@ -212,3 +212,17 @@ def test_plots_need_every_input(workspace, tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="ac_gain_g8.dat"):
         datasheet_plots.draw_all(runs, tmp_path / "plots")
     assert not (tmp_path / "plots").exists()
+
+
+def test_calibration_waveform(workspace):
+    # A synthetic system run whose search ends on code 37 at 50 us, READY at 60 us
+    folder = workspace / "run" / "spec" / "system" / "tt_gain_64_vrail_0.8"
+    shutil.copy(CASES / "system" / "good.dat", folder / "system.dat")
+    runs = datasheet.Runs(workspace / "run", "the test run")
+    wave = datasheet_plots.calibration_waveform(runs)
+    time = wave["time_us"]
+    assert wave["code"][np.searchsorted(time, 40)] == 64
+    assert wave["code"][-1] == 37
+    assert not wave["ready"][np.searchsorted(time, 59)] and wave["ready"][np.searchsorted(time, 61)]
+    assert wave["cal"][np.searchsorted(time, 54)] and not wave["cal"][np.searchsorted(time, 56)]
+    assert not wave["en"][0] and wave["en"][-1]
