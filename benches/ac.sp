@@ -74,7 +74,7 @@ set slope_ref = $&slope_ref
 foreach side 1 -1
   set inside = 6m
   set outside = 16m
-  set swing = 0
+  set found = 0
   repeat 7
     let trial = ($inside + $outside) / 2
     let lower = $side * trial - 0.125m
@@ -94,14 +94,18 @@ foreach side 1 -1
       set inside = $trial
       let middle = (($out_upper) + ($out_lower)) / 2
       set swing = $&middle
+      set found = 1
     else
       set outside = $trial
     end
   end
-  if $side = 1
-    echo out_swing_low_v = $swing
-  else
-    echo out_swing_high_v = $swing
+  * no figure at all when even 6 mV from REF is out of the linear range
+  if $found = 1
+    if $side = 1
+      echo out_swing_low_v = $swing
+    else
+      echo out_swing_high_v = $swing
+    end
   end
 end
 alter vin dc = 0
