@@ -66,19 +66,11 @@ test: all
 results:
 	$(PYTHON) -m elba.results_table $(BUILD)/signoff/elba --label "$(LABEL)"
 
-# datasheet tables and plots from a sign-off run; LABEL names that run. signoff run leaves out the
-# step bench because no row uses it, so its five corners are simulated here first.
-# The plots need matplotlib in $(PYTHON).
+# datasheet tables and plots from a sign-off run; LABEL names that run
 RUN ?= $(BUILD)/signoff/elba
-SHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-SHEET_STEP := $(SHEET_CORNERS:%=$(BUILD)/datasheet/step_%)
 datasheet:
 	@test -n "$(LABEL)" || { echo "datasheet: give LABEL, the name of the run in $(RUN)"; exit 1; }
-	for corner in $(SHEET_CORNERS); do \
-	  signoff sim signoff/elba.toml step --corner $$corner -j 2 --samples 0 --out $(BUILD)/datasheet/step_$$corner || exit 1; \
-	done
-	$(PYTHON) -m elba.datasheet $(RUN) --label "$(LABEL)" --plots doc/plots $(SHEET_STEP:%=--extra %) \
-	  --extra-label "signoff sim signoff/elba.toml step --corner CORNER -j 2 --samples 0 at the five corners on commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m elba.datasheet $(RUN) --label "$(LABEL)" --plots doc/plots
 
 # the shortest bench of each block at the crossings of the ranges, outside CI; misses are written too
 crossings: all
