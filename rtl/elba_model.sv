@@ -89,7 +89,7 @@ module elba_model #(
 
     function automatic real trim_transfer(input logic [6:0] code, input logic calibrating);
         real offset;
-        if ($isunknown({code, calibrating})) return UNKNOWN;
+        if (^{code, calibrating} === 1'bx) return UNKNOWN;
         offset = WEIGHT_6;
         if (code[0]) offset -= WEIGHT_0;
         if (code[1]) offset -= WEIGHT_1;
@@ -121,7 +121,7 @@ module elba_model #(
                : UNKNOWN;
 
     assign sign_n = (cal === 1'b0) ? 1'b1
-                  : (cal === 1'b1 && !$isunknown(trim)) ? (OFFSET + trim_offset + RESIDUAL + noise > 0.0)
+                  : (cal === 1'b1 && ^trim !== 1'bx) ? (OFFSET + trim_offset + RESIDUAL + noise > 0.0)
                   : 1'bx;
 
 endmodule
