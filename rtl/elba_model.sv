@@ -1,6 +1,6 @@
 // Real-number model of ELBA: in use OUT = REF + G_k (vin + noise - OFFSET - T(code)).
 // The signs follow the transistors. With no drop the trim bench reads (OUT - REF)/G = -(OFFSET + T(code)),
-// which rises with the code (about -7.5 mV at code 0 to +7.6 mV at 127 at tt), so T(code) is WEIGHT_6 less
+// which rises with the code (-7.87 mV at code 0 to +7.88 mV at 127 at tt), so T(code) is WEIGHT_6 less
 // the weights of the set bits, less HALF in use: T(64) = 0 in calibration and -HALF in use. A planted offset
 // that raises the OTA's inverting gate (a positive plant in the comparator bench) adds to OFFSET.
 // In calibration the inputs are shorted, OUT is held at REF, and sign_n = 1 (raise the code) while
