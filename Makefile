@@ -7,7 +7,7 @@ BUILD := build
 CELLS := elba_ota elba_bias elba_trimdac elba_fbnet
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist layout layout-plot rtl demo test results crossings clean
+.PHONY: all netlist layout layout-plot rtl demo test results crossings model-linearity model-noise model-calibration clean
 
 all: netlist rtl layout
 
@@ -61,6 +61,26 @@ results:
 # the shortest bench of each block at the crossings of the ranges, outside CI; misses are written too
 crossings: all
 	sweeps/crossings.sh > doc/crossings.md.new; status=$$?; mv doc/crossings.md.new doc/crossings.md; exit $$status
+
+# Records of the model too long for CI, written into doc/model_records.md, misses too.
+# The model's figures are from the tt block runs, `signoff sim signoff/elba.toml BENCH --corner tt`:
+# trim (trim_lsb_uv, vos_pre_uv), gain (err_g8_pct ... err_g64_pct), comparator (comparator_residual_uv).
+# NOISE_WHITE and NOISE_CORNER fit the noise bench's vn_1k_nv (28.42) and vn_100k_nv (8.73) with
+# white^2 (1 + corner/f), which also gives its vn_int_uv (6.24).
+TRIM_STEP_UV ?= 124.08
+OFFSET_PRE_UV ?= 75.22
+GAIN_ERROR_PCT ?= -0.13691 -0.23821 -0.3721 -0.60276
+RESIDUAL_UV ?= 0
+NOISE_WHITE ?= 8.30e-9
+NOISE_CORNER ?= 10.7e3
+MODEL_RECORD := $(PYTHON) -m elba.model_records --step-uv $(TRIM_STEP_UV) --offset-pre-uv $(OFFSET_PRE_UV) \
+  --gain-error-pct $(GAIN_ERROR_PCT) --residual-uv $(RESIDUAL_UV) \
+  --noise-white $(NOISE_WHITE) --noise-corner $(NOISE_CORNER) \
+  --noise-source "fit to vn_1k_nv and vn_100k_nv of signoff sim signoff/elba.toml noise --corner tt" \
+  --source "signoff sim signoff/elba.toml trim, gain and comparator --corner tt"
+
+model-linearity model-noise model-calibration:
+	$(MODEL_RECORD) $(@:model-%=%)
 
 clean:
 	rm -rf $(BUILD)
