@@ -64,13 +64,14 @@ crossings: all
 
 # Records of the model too long for CI, written into doc/model_records.md, misses too.
 # The model's figures are from the tt block runs, `signoff sim signoff/elba.toml BENCH --corner tt`:
-# trim (trim_lsb_uv, vos_pre_uv), gain (err_g8_pct ... err_g64_pct), comparator (comparator_residual_uv).
+# trim (trim_lsb_uv, vos_pre_uv), gain (err_g8_pct ... err_g64_pct), comparator (comparator_residual_uv,
+# the mean of its two rail ends).
 # NOISE_WHITE and NOISE_CORNER fit the noise bench's vn_1k_nv (28.42) and vn_100k_nv (8.73) with
 # white^2 (1 + corner/f), which also gives its vn_int_uv (6.24).
 TRIM_STEP_UV ?= 124.08
 OFFSET_PRE_UV ?= 75.22
 GAIN_ERROR_PCT ?= -0.13691 -0.23821 -0.3721 -0.60276
-RESIDUAL_UV ?= 0
+RESIDUAL_UV ?= -1.32
 NOISE_WHITE ?= 8.30e-9
 NOISE_CORNER ?= 10.7e3
 MODEL_RECORD := $(PYTHON) -m elba.model_records --step-uv $(TRIM_STEP_UV) --offset-pre-uv $(OFFSET_PRE_UV) \
