@@ -209,14 +209,15 @@ def noise(arguments, parameters, work):
     met = abs(ratio) <= NOISE_TOLERANCE
     rows = []
     for spot in (1e3, 3e3, 10e3, 30e3, 100e3, 300e3):
-        near = (frequency > spot / 1.1) & (frequency < spot * 1.1)
-        rows.append((f"{spot / 1e3:g}", f"{1e9 * math.sqrt(np.mean(density[near])):.2f}",
-                     f"{1e9 * sized_density(arguments.noise_white, arguments.noise_corner, spot):.2f}"))
+        near = (frequency > spot / 1.25) & (frequency < spot * 1.25)
+        sized_near = np.mean(sized_density(arguments.noise_white, arguments.noise_corner, frequency[near]) ** 2)
+        rows.append((f"{spot / 1e3:g}", f"{1e9 * math.sqrt(np.mean(density[near])):.2f}", f"{1e9 * math.sqrt(sized_near):.2f}"))
     body = [
         "## Noise at gain 64",
         "",
         f"After one calibration, (OUT - REF)/G_64 is recorded for {arguments.record_s:g} s, one sample every {1e9 * step:g} ns ({len(samples)} samples, code {code}). "
-        "The density is a Welch estimate over 10 ms segments (100 Hz bins), averaged within 10% of each frequency. "
+        "The density is a Welch estimate over 10 ms segments (100 Hz bins), and both columns are averaged over the bins within 25% of each frequency. "
+        "At 1 kHz that is only four bins, so the record's figure there carries the scatter of a single 0.2 s record. "
         f"The sized figure is the integral of NOISE_WHITE^2 (1 + NOISE_CORNER/f), with NOISE_WHITE = {1e9 * arguments.noise_white:g} nV/rtHz and NOISE_CORNER = {arguments.noise_corner:g} Hz ({arguments.noise_source}).",
         "",
         table(("Frequency (kHz)", "Record (nV/rtHz)", "Sized (nV/rtHz)"), rows),
@@ -250,7 +251,8 @@ def calibration(arguments, parameters, work):
         "## Calibration statistics",
         "",
         f"{arguments.plants} models, each with an offset planted uniformly within +-7 mV (fixed seed) and its own noise seed, are calibrated {arguments.runs} times each at gain 64. "
-        "After READY, (OUT - REF)/G_64 is averaged over 20 us for the residual offset. The ideal code is the one whose in-use offset lies nearest zero.",
+        "After READY, (OUT - REF)/G_64 is averaged over 20 us for the residual offset. The ideal code is the one whose in-use offset lies nearest zero. "
+        "The sign reads the noise sample held at each clock edge, so the comparator sees the noise in a 5 MHz band (one sample each 100 ns), and near a decision level it can keep a bit that the noiseless search would drop.",
         "",
         table(("Code less ideal", "Runs"), [(value, int(np.count_nonzero(code_error == value))) for value in np.unique(code_error)]),
         "",
