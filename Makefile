@@ -7,7 +7,7 @@ BUILD := build
 CELLS := elba_ota elba_bias elba_trimdac elba_fbnet
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist layout layout-plot rtl flow system-gate demo test results datasheet crossings model-linearity model-noise model-calibration clean
+.PHONY: all netlist layout layout-plot rtl flow system-gate demo test results datasheet crossings model-run model-linearity model-noise model-calibration clean
 
 all: netlist rtl layout
 
@@ -77,25 +77,21 @@ crossings: all
 	sweeps/crossings.sh > doc/crossings.md.new; status=$$?; mv doc/crossings.md.new doc/crossings.md; exit $$status
 
 # Records of the model too long for CI, written into doc/model_records.md, misses too.
-# The model's figures are from the tt block runs, `signoff sim signoff/elba.toml BENCH --corner tt`:
-# trim (trim_lsb_uv, vos_pre_uv), gain (err_g8_pct ... err_g64_pct), comparator (comparator_residual_uv,
-# the mean of its two rail ends).
-# NOISE_WHITE and NOISE_CORNER fit the noise bench's vn_1k_nv (28.42) and vn_100k_nv (8.73) with
-# white^2 (1 + corner/f), which also gives its vn_int_uv (6.24).
-TRIM_STEP_UV ?= 124.08
-OFFSET_PRE_UV ?= 75.22
-GAIN_ERROR_PCT ?= -0.13691 -0.23821 -0.3721 -0.60276
-RESIDUAL_UV ?= -1.32
-NOISE_WHITE ?= 8.30e-9
-NOISE_CORNER ?= 10.7e3
-MODEL_RECORD := $(PYTHON) -m elba.model_records --step-uv $(TRIM_STEP_UV) --offset-pre-uv $(OFFSET_PRE_UV) \
-  --gain-error-pct $(GAIN_ERROR_PCT) --residual-uv $(RESIDUAL_UV) \
-  --noise-white $(NOISE_WHITE) --noise-corner $(NOISE_CORNER) \
-  --noise-source "fit to vn_1k_nv and vn_100k_nv of signoff sim signoff/elba.toml noise --corner tt" \
-  --source "signoff sim signoff/elba.toml trim, gain and comparator --corner tt"
+# MODEL_RUN is one corner of a model bench run, and the records read the model's parameters from its log.
+MODEL_RUN ?= $(BUILD)/signoff/elba/spec/model/tt
+MODEL_RUN_OUT ?= $(BUILD)/records_run
 
 model-linearity model-noise model-calibration:
-	$(MODEL_RECORD) $(@:model-%=%)
+	$(PYTHON) -m elba.model_records $(@:model-%=%) --run $(MODEL_RUN)
+
+# model bench run at tt for the records
+# signoff keeps no commit, so we write it to origin.txt once the run has emptied and filled the folder
+model-run:
+	@rm -f $(MODEL_RUN_OUT)/origin.txt
+	commit=$$(git rev-parse HEAD) && changes=$$(git status --porcelain | wc -l) && \
+	command="signoff sim signoff/elba.toml model --corner tt -j 2 --samples 0 --out $(MODEL_RUN_OUT)" && \
+	$$command && \
+	printf 'commit = %s\nuncommitted changes = %s\ncommand = %s\n' "$$commit" "$$changes" "$$command" > $(MODEL_RUN_OUT)/origin.txt
 
 clean:
 	rm -rf $(BUILD)

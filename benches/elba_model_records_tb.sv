@@ -2,14 +2,21 @@
 
 `timescale 1ns / 1ps
 
-// Parameters that every record takes from the block runs
+// Model parameters, as the model bench prints them
 `define ELBA_RECORD_PARAMETERS \
     parameter real GAIN_8 = 8.0, \
     parameter real GAIN_16 = 16.0, \
     parameter real GAIN_32 = 32.0, \
     parameter real GAIN_64 = 64.0, \
-    parameter real STEP = 125e-6, \
     parameter real OFFSET = 0.0, \
+    parameter real WEIGHT_0 = 125e-6, \
+    parameter real WEIGHT_1 = 250e-6, \
+    parameter real WEIGHT_2 = 500e-6, \
+    parameter real WEIGHT_3 = 1e-3, \
+    parameter real WEIGHT_4 = 2e-3, \
+    parameter real WEIGHT_5 = 4e-3, \
+    parameter real WEIGHT_6 = 8e-3, \
+    parameter real HALF = 62.5e-6, \
     parameter real RESIDUAL = 0.0, \
     parameter real NOISE_WHITE = 8e-9, \
     parameter real NOISE_CORNER = 1e3, \
@@ -19,8 +26,8 @@
     elba_model #( \
         .GAIN_8(GAIN_8), .GAIN_16(GAIN_16), .GAIN_32(GAIN_32), .GAIN_64(GAIN_64), \
         .OFFSET(offset_value), \
-        .WEIGHT_0(STEP), .WEIGHT_1(2 * STEP), .WEIGHT_2(4 * STEP), .WEIGHT_3(8 * STEP), \
-        .WEIGHT_4(16 * STEP), .WEIGHT_5(32 * STEP), .WEIGHT_6(64 * STEP), .HALF(STEP / 2), \
+        .WEIGHT_0(WEIGHT_0), .WEIGHT_1(WEIGHT_1), .WEIGHT_2(WEIGHT_2), .WEIGHT_3(WEIGHT_3), \
+        .WEIGHT_4(WEIGHT_4), .WEIGHT_5(WEIGHT_5), .WEIGHT_6(WEIGHT_6), .HALF(HALF), \
         .RESIDUAL(RESIDUAL), .NOISE_WHITE(noise_white), .NOISE_CORNER(NOISE_CORNER), \
         .NOISE_STEP(NOISE_STEP), .SEED(seed_value))
 
@@ -43,7 +50,6 @@ module elba_model_linearity_tb #(`ELBA_RECORD_PARAMETERS, parameter integer POIN
     logic [6:0] trim;
     real        vin = 0.0;
     real        out;
-    real        gains[4];
     real        full_scale;
 
     `ELBA_RECORD_MODEL(OFFSET, 0.0, 1) model (
@@ -52,7 +58,6 @@ module elba_model_linearity_tb #(`ELBA_RECORD_PARAMETERS, parameter integer POIN
     elba_cal search (.clk(clk), .en(en), .sign_n(sign_n), .cal(cal), .trim(trim), .ready(ready));
 
     initial begin
-        gains = '{GAIN_8, GAIN_16, GAIN_32, GAIN_64};
         #(2 * PERIOD + PERIOD / 5) en = 1'b1;
         repeat (13) @(posedge clk);
         #1 if (ready !== 1'b1) $fatal(1, "READY did not rise");
