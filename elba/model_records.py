@@ -115,7 +115,7 @@ def read_origin(folder, log):
     if not path.is_file():
         return None, "the run folder does not record the commit or the command that made it"
 
-    # signoff may leave files of an earlier run in an --out folder
+    # A note older than the log belongs to an earlier run
     if path.stat().st_mtime < log.stat().st_mtime:
         return None, f"{shown(path)} is older than the run's log, so the run's commit is not known"
     origin = {}
@@ -253,7 +253,7 @@ def plot_histogram(values, edges, path, title):
         from matplotlib import pyplot
     except ImportError as error:
         raise RecordError(f"no plot: {error} (install requirements.txt)") from error
-    figure, axes = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=100)
     axes.hist(values, bins=edges, color="#3b6ea8", edgecolor="white", linewidth=0.5)
     axes.set_xlabel("Residual offset at gain 64 (uV, input)")
     axes.set_ylabel("Runs")
@@ -423,7 +423,7 @@ def calibration(arguments, run, work):
     plotted = None
     try:
         plot_histogram(residual_uv, edges, arguments.plot,
-                       f"{len(residual_uv)} calibrations of the model, {short_run(run)}")
+                       f"{len(residual_uv)} calibrations of the model\n{short_run(run)}")
     except RecordError as error:
         plotted = error
     body = [
@@ -480,8 +480,9 @@ def main(argv=None):
     parser.add_argument("--work", type=pathlib.Path, default=WORK)
     arguments = parser.parse_args(argv)
 
-    command = "python3 -m elba.model_records " + " ".join(shlex.quote(argument) for argument in (argv if argv is not None else sys.argv[1:]))
-    made = f"Made by `{command}` (`make model-{arguments.record} MODEL_RUN={arguments.run}`)"
+    python = shown(sys.executable)
+    command = f"{python} -m elba.model_records " + " ".join(shlex.quote(argument) for argument in (argv if argv is not None else sys.argv[1:]))
+    made = f"Made by `{command}` (`make model-{arguments.record} MODEL_RUN={arguments.run} PYTHON={python}`)"
     run = None
     try:
         run = read_run(arguments.run)
