@@ -17,7 +17,7 @@ SOURCES = [TESTBENCH, ROOT / "rtl" / "elba_model.sv", ROOT / "rtl" / "elba_cal.s
 DOC = ROOT / "doc" / "model_records.md"
 PLOT = ROOT / "doc" / "plots" / "model_calibration.png"
 WORK = ROOT / "build" / "records"
-DEFAULT_RUN = pathlib.Path("build/signoff/elba/spec/model/tt")
+DEFAULT_RUN = ROOT / "build" / "signoff" / "elba" / "spec" / "model" / "tt"
 
 RECORDS = ("linearity", "noise", "calibration")
 FULL_SCALE_V = 0.512
@@ -137,7 +137,7 @@ def read_run(folder):
     """Figures, model parameters and origin of one corner of a model bench run."""
     folder = pathlib.Path(folder)
     if not folder.is_dir():
-        raise RecordError(f"{shown(folder)}: no such run folder")
+        raise RecordError(f"{shown(folder)}: no such run folder (the sign-off run or make model-run makes one)")
     log = folder / LOG_NAME
     if not log.is_file():
         raise RecordError(f"{shown(folder)}: no {LOG_NAME}, so this is not a model bench run folder")
@@ -482,7 +482,7 @@ def main(argv=None):
 
     python = shown(sys.executable)
     command = f"{python} -m elba.model_records " + " ".join(shlex.quote(argument) for argument in (argv if argv is not None else sys.argv[1:]))
-    made = f"Made by `{command}` (`make model-{arguments.record} MODEL_RUN={arguments.run} PYTHON={python}`)"
+    made = f"Made by `{command}` (`make model-{arguments.record} MODEL_RUN={shown(arguments.run)} PYTHON={python}`)"
     run = None
     try:
         run = read_run(arguments.run)
