@@ -39,7 +39,7 @@ First review
      - serious
      - A half-unit DAC cell, off in calibration and on in normal use, centres the residual.
      - system bench at every corner and both rail ends (offset_calibrated), its 20-draw run, and the model's code agreement.
-     - met at every corner, gains 8 and 64 and both rail ends, worst -77.9 uV at tt, gain 8 and a 0.8 V rail, and 92.2 uV worst of 20 draws at tt (CI run). Model agreement pending (third step).
+     - met at every corner, gains 8 and 64 and both rail ends, worst -77.9 uV at tt, gain 8 and a 0.8 V rail, and 92.2 uV worst of 20 draws at tt (CI run). The model's final code agrees with the transistors' within one code at every corner (see the model and logic below).
    * - D5 OUT cannot reach 1.54 V at 1.62 V
      - A 10 mV drop at gain 64 asks OUT for 1.54 V, above a PMOS common source with margin at the low supply.
      - serious
@@ -173,7 +173,7 @@ The first cut's review (E1 to E12) read the whole circuit at every corner and fo
    * - E7 Offset moves with bias, gain and rail after calibration
      - Stated in the datasheet from named runs, with the clock range and the IBIAS tolerance.
      - datasheet tables.
-     - open: the datasheet comes with the model in the third step (signoff/pending).
+     - done: doc/datasheet.md gives the clock range with its floor, the IBIAS that the benches deliver, and the offset's change with the rail after calibration, from named runs.
    * - E8 Loadcal could not set gains 16 or 32
      - The loadcal deck decodes its gain into G1 and G0, and its post-processor reads the gain from those pins.
      - loadcal bench; pytest cases of the gain decoding.
@@ -192,8 +192,8 @@ The first cut's review (E1 to E12) read the whole circuit at every corner and fo
      - met, about 17 core-seconds a system run (118 core-seconds for the 7 runs of `signoff sim signoff/elba.toml system --corner tt --samples 0 -j 4`); CI wall time with its core count in the README.
    * - E12 A model bench built from the leaves would copy the core
      - The OTA's inverting gate is a port of elba_core_open (OTA_INN), so a bench can plant an offset there on the product's own netlist.
-     - model bench (third step).
-     - port done; the model bench is open (signoff/pending).
+     - model bench (model_agreement), planting -6, -3, +3 and +6 mV and two offsets a quarter step either side of the 63/64 trip at each corner.
+     - met, a code error of 1 at each of the five corners (see the model and logic below).
 
 Review of the revised OTA
 -------------------------
@@ -362,6 +362,17 @@ The first whole run on the extraction (commit 0b58c5e) met every locked row but 
      - 180.5 uV
 
 Drawing the core cost about a fifth of the mirror pole ratio, and 10 % of the bandwidth at ss_hot in the first extracted run (1009 kHz now). The extraction puts 0.26 pF of wiring on MIR where the schematic estimated 10 fF, which is the likely cause of the first; we have not separated it from the drawn junctions. The larger bleed then took another quarter of the ratio, since M3 carries less current, and 2.4 deg of phase margin at gain 8, so the mirror pole now has 53 % of margin at ff_hot and the gain-8 loop 3.3 deg. The offsets of the first extracted run came with the finger splits the layout asked for rather than from the extraction (doc/failures/ota-layout.md).
+
+The model, the logic and the flow
+---------------------------------
+
+The real-number model (rtl/elba_model.sv) takes its parameters from the model bench, which measures them on the product's netlist at each corner: the closed-loop gain of each step, the untrimmed offset, the seven bit weights and the half unit, the comparator's residual from its balance and trip, and the input noise as a white floor and a 1/f corner fitted to a .noise run. The bench then runs elba_cal against the model in Icarus and the product's own search on transistors (elba_core_open, one operating point per bit, MSB first) at the same planted offsets, as E12 asks. In the whole sign-off run of commit de7b70d (a clean-clone `.ci/run`, SIGNOFF PASS) the largest code difference is 1 at every corner, against a limit of 1, and both searches put the two plants at the 63/64 trip on 63 and 64. The one code comes from the trim transfer's S shape, which a binary sum of weights can't follow. The first bench measured each weight from code 0 and missed with 2 codes at tt; measuring bits 0 to 5 from code 0 and from mid-scale and taking the mean brought it to 1 (doc/failures/model-agreement.md). The bench decides with CLK low, as the search samples the sign at the end of the bit, because with CLK high Scc holds OTAO at the second stage's trip point.
+
+The logic bench runs elba_cal around the model at 40 planted offsets with a fixed seed, with EN-low pulses after each of the first eleven edges, a stopped clock and the 12-cycle timing, and the reset test runs it from power-up with EN low or unknown. Both gave no failure and no unknown output in that run. Four other RTL slips tried on scratch copies (an inverted sign, READY one cycle late, EN without its asynchronous clear, the trim not reset) were each caught by one of the two benches; the committed logic fault clocks the search on the falling edge.
+
+elba_cal goes through the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5 % derate (flow/). In that run the worst setup slack is 3997 ns at the slow corner and 3999 ns at the fast one, the hold slack 0.879 and 0.115 ns, and the routed design has no routing or antenna violation. Most of the setup slack is the 200 kHz clock, so the logic would close at a far faster clock than the comparator allows. `make system-gate` (doc/system_gate.md) ran the system bench once at tt with the routed netlist in place of the RTL and gave the same codes and offsets as the RTL.
+
+The second circuit fault draws the DAC's MSB device with bit 5's 32 units. It moves the model's bit 6 weight from 7997 to 4016 uV at tt, and trim_range_high catches it at every corner (5.76 to 6.07 mV against at least 6.5 mV). The gain-8 tap fault is now aimed at the modes row at tt (reading_error_g8_after_gain_change, where gain 9 reads 12.5 % high), because signoff reruns a fault's row over all its draws, and gain_error_g8's 100 draws took 12 minutes of the CI run.
 
 Changes since the plan
 ----------------------

@@ -87,7 +87,7 @@ def read_printed(folder):
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             figures = {}
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = run / log
                 if path.is_file():
                     for line in path.read_text(errors="replace").splitlines():
@@ -402,11 +402,12 @@ def model_section(runs):
     for case, (figures, _) in sorted(runs.printed.get("model", {}).items(), key=lambda item: CORNERS.index(item[0].corner)):
         if case.nominal:
             for name, value in figures.items():
-                parameters.setdefault(name, {})[case.corner] = value
+                if name.startswith("model_") and not name.startswith("model_code_"):
+                    parameters.setdefault(name, {})[case.corner] = value
     if parameters:
         corners = [corner for corner in CORNERS if any(corner in values for values in parameters.values())]
         lines += ["", "| Parameter |" + "".join(f" {corner} |" for corner in corners), "|---|" + "---|" * len(corners)]
-        for name, values in sorted(parameters.items()):
+        for name, values in sorted(parameters.items(), key=lambda item: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", item[0])]):
             lines.append(f"| {name} |" + "".join(f" {number(values.get(corner))} |" for corner in corners))
     return "\n".join(lines)
 

@@ -64,3 +64,12 @@ def test_garbled_value_fails(workspace):
 def test_row_without_figure_or_pending_fails(workspace):
     (workspace / "pending").write_text("")
     assert generate(workspace) == 1
+
+
+def test_sources_by_bench():
+    drawn = ["elba_ota"]
+    assert results_table.figure_source({"figure": "noise.vn_100k_nv"}, {"schematic"}, drawn) == "extracted elba_ota, rest schematic"
+    assert results_table.figure_source({"figure": "model.code_error"}, {"schematic"}, drawn) == "model against extracted elba_ota, rest schematic"
+    assert results_table.figure_source({"figure": "logic.failures"}, {"configured"}, drawn) == "RTL and model in Icarus"
+    assert results_table.figure_source({"figure": "flow.hold_fast_ns"}, {"configured"}, drawn) == "routed elba_cal, sky130hd"
+    assert results_table.figure_source({"figure": "noise.vn_100k_nv"}, {"schematic"}, []) == "schematic"

@@ -4,7 +4,7 @@ ELBA is a low-noise programmable-gain amplifier for on-die current telemetry on 
 
 The amplifier is a resistive difference amplifier of res_high_po units around a two-stage Miller OTA. The OTA has an nfet_01v8_lvt input pair, a standard-Vt pfet mirror under a low-voltage lvt cascode, lvt bleed sources that feed the cascode's sources, and a wide standard-Vt second stage. The feedback taps are Kelvin connected, so the tap switches stay out of the gain. The calibration logic is SystemVerilog, run in ngspice through d_cosim with Icarus.
 
-This is the third cut. The OTA core is drawn in Magic in common centroid, clean in both of the kit's DRC decks and matched by LVS, and every bench of the whole circuit simulates its extraction at every corner, both rail ends and over its draws. The trim DAC, the feedback network and the bias stay schematic. The real-number model, the logic's own bench and flow, the datasheet and two of the four planted faults are not built yet (see signoff/pending).
+This is the fourth cut, and the whole specification is built. The OTA core is drawn in Magic in common centroid, clean in both of the kit's DRC decks and matched by LVS, and every bench of the whole circuit simulates its extraction at every corner, both rail ends and over its draws. The trim DAC, the feedback network and the bias stay schematic. A real-number SystemVerilog model of gain, offset, trim DAC and noise takes its parameters from block runs at each corner and agrees with the transistors on the final calibration code. elba_cal has its own testbench and reset test around the model, and goes through the stock OpenROAD flow on sky130hd. doc/datasheet.md is the datasheet, with the noise budget by device.
 
 ![OTA core as drawn](doc/plots/ota_layout.png)
 
@@ -120,7 +120,7 @@ The noise bench's post-processor splits the input-referred density at 100 kHz by
 
 The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 9300bf3, the circuit of the table's run, with the extracted OTA) met every row at all eight crossings. The tightest were phase_margin_g8 at 52.3 deg (ff, 0 C, 1.62 V, low passives, 1.0 V rail), the mirror pole ratio at 3.21 (ff, 110 C, 1.62 V), comparator_recovery_up at 3.48 us and load_term_g8 at 15.8 uV.
 
-The network's planted fault, a gain-8 tap one unit late, is applied to a copy by `signoff run` and caught by gain_error_g8. The fault that the plan first named for the network, OUT sensed on the OTA side of Sf, moves that row by only about 1 % and is not caught; doc/failures has the runs. The layout's planted fault wires the drain of one unit of M1 to the MIR track, and LVS catches it in the OTA's own configuration.
+Four planted faults are applied to copies by `signoff run`, and each is caught. A gain-8 tap one unit late makes gain 8 read 12.5 % high in the modes run (reading_error_g8_after_gain_change). The DAC's MSB drawn with bit 5's 32 units moves the model's bit 6 weight and shrinks the trim range below 6.5 mV (trim_range_high). The search register clocked on the falling edge decides each bit before the comparator has settled, and the logic bench counts the failures (logic_bench). The layout fault wires the drain of one unit of M1 to the MIR track, and LVS catches it in the OTA's own configuration. The fault that the plan first named for the network, OUT sensed on the OTA side of Sf, moves the gain rows by only about 1 % and is not caught; doc/failures has the runs.
 
 ## Use
 
@@ -135,17 +135,28 @@ make test    # pytest on the measurements and the logic, then the whole sign-off
 
 The last CI run (`.ci/run` in a clean clone on 8 cores, commit 4931909, with both configurations) took 1064 s from start to end. The table's figures are from that run. A whole-circuit run on the extracted OTA takes about 15 core-seconds (106 core-seconds for the seven system runs of `signoff sim signoff/elba.toml system --corner tt --samples 0 -j 7`).
 
-The other tools are ngspice, xschem, Magic, Icarus Verilog and the SKY130 kit under $PDK_ROOT. Python needs numpy, scipy and pytest (requirements.txt). `.ci/run` installs them into a venv of its own and runs `make test`.
+The other tools are ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts ($FLOW_HOME) and the SKY130 kit under $PDK_ROOT. Python needs numpy, scipy, pytest and matplotlib (requirements.txt; matplotlib only for the plots). `.ci/run` installs them into a venv of its own and runs `make test`.
+
+Longer runs are make targets outside CI, each writing its results, misses too, into doc/:
+
+| Target | What it runs | Output |
+|---|---|---|
+| `make flow` | elba_cal through the stock OpenROAD flow on sky130hd, slack at the slow and fast corners | build/flow |
+| `make system-gate` | the system bench at tt with the routed elba_cal in place of its RTL | doc/system_gate.md |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges | doc/crossings.md |
+| `make model-run`, then `make model-linearity model-noise model-calibration` | the model's transfer, a long noise record and calibration statistics, with the model bench's parameters at tt | doc/model_records.md |
+| `make datasheet LABEL=...` | the datasheet's tables and plots from the last sign-off run | doc/datasheet.md, doc/plots |
 
 | Folder | Content |
 |---|---|
 | xschem/ | leaf schematics and the scripts that type them out |
 | spice/ | elba_core and elba, hand-written |
-| rtl/ | elba_cal and its co-simulation wrapper |
-| benches/ | ngspice decks and fixtures |
-| elba/ | noise integration, offset extraction, the bench post-processors and the results table generator |
+| rtl/ | elba_cal, its co-simulation wrapper and the real-number model |
+| benches/ | ngspice decks and fixtures, the logic's testbenches and the model's records |
+| elba/ | noise integration, offset extraction, the bench post-processors, the model and logic benches, and the generators of the results table, the datasheet and the model's records |
 | tests/ | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
-| sweeps/ | the crossings of the specification's ranges, run by `make crossings` outside CI |
+| sweeps/ | the crossings of the specification's ranges and the system run on the routed logic, outside CI |
 | layout/ | the Magic script that draws the OTA core |
-| doc/ | layout notes, design review and failure notes |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of elba_cal |
+| doc/ | datasheet, layout notes, design review, model records and failure notes |
