@@ -366,13 +366,13 @@ Drawing the core cost about a fifth of the mirror pole ratio, and 10 % of the ba
 The model, the logic and the flow
 ---------------------------------
 
-The real-number model (rtl/elba_model.sv) takes its parameters from the model bench, which measures them on the product's netlist at each corner: the closed-loop gain of each step, the untrimmed offset, the seven bit weights and the half unit, the comparator's residual from its balance and trip, and the input noise as a white floor and a 1/f corner fitted to a .noise run. The bench then runs elba_cal against the model in Icarus and the product's own search on transistors (elba_core_open, one operating point per bit, MSB first) at the same planted offsets, as E12 asks. In the whole sign-off run of commit de7b70d (a clean-clone `.ci/run`, SIGNOFF PASS) the largest code difference is 1 at every corner, against a limit of 1, and both searches put the two plants at the 63/64 trip on 63 and 64. The one code comes from the trim transfer's S shape, which a binary sum of weights can't follow. The first bench measured each weight from code 0 and missed with 2 codes at tt; measuring bits 0 to 5 from code 0 and from mid-scale and taking the mean brought it to 1 (doc/failures/model-agreement.md). The bench decides with CLK low, as the search samples the sign at the end of the bit, because with CLK high Scc holds OTAO at the second stage's trip point.
+The real-number model (rtl/elba_model.sv) takes its parameters from the model bench, which measures them on the product's netlist at each corner: the closed-loop gain of each step, the untrimmed offset, the seven bit weights and the half unit, the comparator's residual from its balance and trip, and the input noise as a white floor and a 1/f corner fitted to a .noise run. The bench then runs elba_cal against the model in Icarus and the product's own search on transistors (elba_core_open, one operating point per bit, MSB first) at the same planted offsets, as E12 asks. In the release run of commit 284e260 (`signoff run --release` in a clean clone after its `.ci/run`, SIGNOFF PASS for both configurations) the largest code difference is 1 at every corner, against a limit of 1, and both searches put the two plants at the 63/64 trip on 63 and 64. The one code comes from the trim transfer's S shape, which a binary sum of weights can't follow. The first bench measured each weight from code 0 and missed with 2 codes at tt; measuring bits 0 to 5 from code 0 and from mid-scale and taking the mean brought it to 1 (doc/failures/model-agreement.md). The bench decides with CLK low, as the search samples the sign at the end of the bit, because with CLK high Scc holds OTAO at the second stage's trip point.
 
 The logic bench runs elba_cal around the model at 40 planted offsets with a fixed seed, with EN-low pulses after each of the first eleven edges, a stopped clock and the 12-cycle timing, and the reset test runs it from power-up with EN low or unknown. Both gave no failure and no unknown output in that run. Four other RTL slips tried on scratch copies (an inverted sign, READY one cycle late, EN without its asynchronous clear, the trim not reset) were each caught by one of the two benches; the committed logic fault clocks the search on the falling edge.
 
 elba_cal goes through the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5 % derate (flow/). In that run the worst setup slack is 3997 ns at the slow corner and 3999 ns at the fast one, the hold slack 0.879 and 0.115 ns, and the routed design has no routing or antenna violation. Most of the setup slack is the 200 kHz clock, so the logic would close at a far faster clock than the comparator allows. `make system-gate` (doc/system_gate.md) ran the system bench once at tt with the routed netlist in place of the RTL and gave the same codes and offsets as the RTL.
 
-The second circuit fault draws the DAC's MSB device with bit 5's 32 units. It moves the model's bit 6 weight from 7997 to 4016 uV at tt, and trim_range_high catches it at every corner (5.76 to 6.07 mV against at least 6.5 mV). The gain-8 tap fault is now aimed at the modes row at tt (reading_error_g8_after_gain_change, where gain 9 reads 12.5 % high), because signoff reruns a fault's row over all its draws, and gain_error_g8's 100 draws took 12 minutes of the CI run.
+The second circuit fault draws the DAC's MSB device with bit 5's 32 units. It moves the model's bit 6 weight from 7997 to 4016 uV at tt, and trim_range_high catches it at every corner (5.76 to 6.07 mV against at least 6.5 mV). The gain-8 tap fault is now aimed at the modes row at tt (reading_error_g8_after_gain_change, where gain 9 reads 12.5 % high), because signoff reruns a fault's row over all its draws, and gain_error_g8's 100 draws took 12 minutes of the clean-clone CI run of commit de7b70d (1634 s in all, against 857 s for 284e260 with the fault on the modes row).
 
 Changes since the plan
 ----------------------
