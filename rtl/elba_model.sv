@@ -3,8 +3,9 @@
 // which rises with the code (-7.87 mV at code 0 to +7.88 mV at 127 at tt), so T(code) is WEIGHT_6 less
 // the weights of the set bits, less HALF in use: T(64) = 0 in calibration and -HALF in use. A planted offset
 // that raises the OTA's inverting gate (a positive plant in the comparator bench) adds to OFFSET.
-// In calibration the inputs are shorted, OUT is held at REF, and sign_n = 1 (raise the code) while
-// OFFSET + T(code) + RESIDUAL + noise > 0. RESIDUAL is the comparator bench's trip less its balance, so a
+// In calibration the inputs are shorted and sign_n = 1 (raise the code) while
+// OFFSET + T(code) + RESIDUAL + noise > 0. OUT is then held at REF, where the transistors leave it near
+// the rail because the force switches are open; nothing reads OUT before READY. RESIDUAL is the comparator bench's trip less its balance, so a
 // positive RESIDUAL leaves the calibrated (OUT - REF)/G higher by as much.
 
 `timescale 1ns / 1ps
