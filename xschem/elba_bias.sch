@@ -70,9 +70,9 @@ N -120 -190 20 -190 {}
 N 20 -190 220 -190 {}
 N 220 -190 220 -130 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -100 0 0 {name=MN1
-W=20
+W=40
 L=4
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,9 +84,9 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -70 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 -100 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {one unit, 10 uA into MP0} 560 -40 0 0 0.25 0.25 {}
+T {two units, 20 uA into MP0} 560 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -420 0 0 {name=MP0
-W=35
+W=82.25
 L=2
 nf=7
 mult=1
@@ -100,10 +100,8 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -450 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -420 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {5 um fingers at L = 2 as in the bleeds,} 300 -520 0 0 0.25 0.25 {}
-T {which copy it 13.4 times} 300 -500 0 0 0.25 0.25 {}
-T {the larger bleed lifts MIR close to X1, so the pair} 300 -480 0 0 0.25 0.25 {}
-T {offset moves less with the rail at ss_cold} 300 -460 0 0 0.25 0.25 {}
+T {11.75 um fingers at L = 2 as in the bleeds, which copy it 5.7 times;} 200 -540 0 0 0.25 0.25 {}
+T {a narrower finger sits in another model bin and tracks them only at one temperature} 200 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -420 0 0 {name=MPU
 W=1
 L=0.15
@@ -123,13 +121,34 @@ C {devices/lab_pin.sym} 720 -420 0 1 {name=l22 sig_type=std_logic lab=VDD}
 T {pulls PBIAS high when disabled,} 620 -560 0 0 0.25 0.25 {}
 T {standard Vt for low leakage} 620 -540 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=l23 sig_type=std_logic lab=NBIAS}
-N 540 -390 540 -130 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -310 0 0 {name=MCB
+W=20
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 -310 0 0 {name=l35 sig_type=std_logic lab=PCAS}
+C {devices/lab_pin.sym} 540 -310 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 -365 0 1 {name=l37 sig_type=std_logic lab=PB0}
+T {replica of MC3 at its current density: MP0's drain sits} 200 -200 0 0 0.25 0.25 {}
+T {at the bleeds' drains, so their copy holds from 0 to 110 C} 200 -180 0 0 0.25 0.25 {}
+N 540 -390 540 -340 {}
+N 540 -280 540 -130 {}
 N 500 -420 460 -420 {}
-N 460 -420 460 -340 {}
-N 460 -340 540 -340 {}
+N 460 -420 460 -240 {}
+N 460 -240 540 -240 {}
 N 720 -390 720 -300 {}
 N 720 -300 1240 -300 {}
-N 540 -300 720 -300 {}
+N 540 -240 600 -240 {}
+N 600 -240 600 -300 {}
+N 600 -300 720 -300 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -100 0 0 {name=MN2
 W=20
 L=4
@@ -196,3 +215,5 @@ C {devices/parax_cap.sym} 1140 160 0 0 {name=CW1 gnd=VSS value=20f m=1}
 C {devices/lab_pin.sym} 1140 150 0 0 {name=l33 sig_type=std_logic lab=PBIAS}
 C {devices/parax_cap.sym} 1260 160 0 0 {name=CW2 gnd=VSS value=20f m=1}
 C {devices/lab_pin.sym} 1260 150 0 0 {name=l34 sig_type=std_logic lab=PCAS}
+C {devices/parax_cap.sym} 1380 160 0 0 {name=CW3 gnd=VSS value=20f m=1}
+C {devices/lab_pin.sym} 1380 150 0 0 {name=l38 sig_type=std_logic lab=PB0}

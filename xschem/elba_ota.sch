@@ -34,7 +34,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l15 sig_type=std_logic lab=PBIAS}
-T {bleed, PBIAS x 13.4: about 130 uA,} -260 -740 0 0 0.25 0.25 {}
+T {bleed, 5.7 times MP0: about 117 uA,} -260 -740 0 0 0.25 0.25 {}
 T {so M3 carries only the rest of the pair's current} -260 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -640 0 1 {name=M3
 W=90
@@ -51,8 +51,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -670 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 -640 0 0 {name=l17 sig_type=std_logic lab=VDD}
-T {short standard-Vt device, MIR within 20 mV of X1 at about 50 uA;} 320 -780 0 0 0.25 0.25 {}
-T {small gate area keeps the mirror pole high} 320 -760 0 0 0.25 0.25 {}
+T {short standard-Vt device with a small gate for the mirror pole;} 320 -800 0 0 0.25 0.25 {}
+T {at 47 uA it runs 3.4 times M6's current density, where their L and} 320 -780 0 0 0.25 0.25 {}
+T {density differences nearly cancel, so X1 - MIR holds from 0 to 110 C} 320 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -500 0 1 {name=MC3
 W=120
 L=1
