@@ -74,6 +74,9 @@ def test_characteristics(workspace):
     assert (change["min"], change["typ"], change["max"], change["run"]) == ("23.6", "23.6", "23.6", "modes minus system, tt")
     shift = table_row(text, "Change of a 5 mV trim between rail ends", "0.8 V against 1.0 V, input-referred")
     assert (shift["min"], shift["max"], shift["limit"], shift["run"]) == ("-9.2", "-1.3", "none", "trim, 2 corners")
+    moved = table_row(text, "Offset after a temperature move", "calibrated at 110 C, read at 0 C, gain 64, both rail ends")
+    assert (moved["min"], moved["typ"], moved["max"]) == ("-106.2", "32", "88")
+    assert (moved["limit"], moved["run"]) == ("-250 to 250", "drift, 2 corners, 1 draws")
     sigma = table_row(text, "Offset before calibration, sigma", "20 draws at tt, gain 64")
     assert (sigma["min"], sigma["typ"], sigma["max"]) == ("", "528", "")
     assert sigma["run"] == "trim, tt, sigma of the draws"
@@ -101,6 +104,32 @@ def test_characteristics(workspace):
     assert (psrr["min"], psrr["typ"], psrr["max"]) == ("90", "94.5", "94.5")
     assert psrr["run"] == "ac, 2 corners, signoff sim"
     assert table_row(text, "Settling to 0.1 %, rising", "8 mV step at gain 64, 2 pF")["run"] == "step, tt, signoff sim"
+
+
+def test_temperature_move(workspace):
+    # The draw is the worst; then, with the draw made small, the nominal ss_hot run
+    assert generate(workspace) == 0
+    text = (workspace / "datasheet.md").read_text()
+    assert ("the offset is at most 106.2 uV: -106.2 uV at tt, 0.8 V rail, draw 1, calibrated at 110 C and read at 0 C, "
+            "at gain 64 (") in text
+    values = workspace / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("sample 1,-106.2,", "sample 1,-20,"))
+    log = workspace / "run" / "spec" / "drift" / "tt_vrail_0.8_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("-106.2", "-20"))
+    assert generate(workspace) == 0
+    text = (workspace / "datasheet.md").read_text()
+    assert "at most 90 uV: -90 uV at ss_hot, 1.0 V rail, calibrated at 110 C and read at 0 C, at gain 8 (" in text
+
+
+def test_temperature_move_needs_its_figure(workspace, capsys):
+    # A row whose value only a read at the calibration temperature matches
+    log = workspace / "run" / "spec" / "drift" / "tt_vrail_0.8_sample_1" / "run.log"
+    text = log.read_text().replace("vos_cal110c_read0c_g64_uv = -106.2", "vos_cal110c_read0c_g64_uv = -96.2")
+    log.write_text(text.replace("vos_cal0c_read0c_g64_uv = -58", "vos_cal0c_read0c_g64_uv = -106.2"))
+    before = (workspace / "datasheet.md").read_text()
+    assert generate(workspace) == 1
+    assert "equals its row's -106.2 uV" in capsys.readouterr().err
+    assert (workspace / "datasheet.md").read_text() == before
 
 
 def test_noise_budget(workspace):
