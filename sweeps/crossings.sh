@@ -4,7 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 
 corners="ss_cold_hv ff_hot_lv ss_cold_rlow ss_hot_rlow ff_cold_rhigh ff_hot_rhigh ff_cold_lv_rlow tt_cold_lv"
-benches="loop gain ac noise trim comparator system"
+benches="loop gain ac noise trim comparator system drift"
 cores=$(nproc)
 failed=0
 
