@@ -98,6 +98,7 @@ Some notes on reading the table:
 
 - The noise is ngspice's .noise of the closed loop at gain 64 with the trim held. ngspice has no periodic noise analysis, so this is an estimate that leaves out the clocked logic, whose switches hold still once calibration is done.
 - The offset before calibration is taken with the trim code at mid-scale (64), at gain 64 by the trim bench and at gain 8 by the ac bench. Its spread over the draws (the sigma row) is far inside the trim range.
+- The offset after a temperature move is the offset that a part keeps when it is enabled at one end of 0 to 110 C and then runs at the other with no new calibration. The drift bench runs the product's search as one operating point a bit at 0 C (or 110 C), holds the code, closes the loop and reads the offset at gains 8 and 64 at the other end. It does so at each corner's supply and passives and at both rail ends, so the corner's own temperature does not apply to these rows, and the typical value is the one at the tt supply and passives.
 - The offset after a rail ramp is the whole circuit at tt, calibrated with a 0.8 V rail and read after the rail has moved to 1.0 V with no new calibration. The row below it subtracts the system bench's offset at 0.8 V and the same trim code, which leaves the change that the ramp alone makes. The part that the trim itself adds scales with the trim in use, and the trim bench gives it at every corner for a 5 mV trim (the change of a 5 mV trim between the rail ends).
 - The output swing is the range of OUT over which the incremental gain at gain 64 stays within 1 % of its value at REF. Full scale (1.412 V) sits inside it at the low supply too.
 - The input currents flow from the sense lines into INP and INN at trim mid-scale. Most of each is the network's common-mode current, (rail - REF) over the network's resistance, so it changes sign with the rail. INN also carries the DAC's load current, which is why the difference is given too. Each uA of difference becomes 1 uV of offset for every ohm of Kelvin trace.
