@@ -9,79 +9,79 @@ We make a run for the records with `make model-run`, which runs `signoff sim sig
 <!-- record linearity -->
 ## Transfer at each gain
 
-One calibration (final code 63), then the drop is stepped from zero to full scale (0.512 V at the output) at each gain with the noise off. The best-fit column is the largest distance from the least-squares line and the ideal column the largest distance from REF + G vin, both as a share of the output full scale. The model's own transfer gives an in-use offset of -85.4 uV at code 63, and the ideal code is 64 (+75.7 uV).
+One calibration (final code 63), then the drop is stepped from zero to full scale (0.512 V at the output) at each gain with the noise off. The best-fit column is the largest distance from the least-squares line and the ideal column the largest distance from REF + G vin, both as a share of the output full scale. The model's own transfer gives an in-use offset of -89.2 uV at code 63, and the ideal code is 64 (+71.9 uV).
 
 | Gain | Points | Drop (mV) | Slope (V/V) | Gain error (%) | Offset (uV, input) | From best fit (%) | From ideal line (%) |
 |---|---|---|---|---|---|---|---|
-| 8 | 65 | 0 to 64 | 7.99012 | -0.124 | -85.4 | 4.0e-09 | 0.257 |
-| 16 | 65 | 0 to 32 | 15.96290 | -0.232 | -85.4 | 2.9e-09 | 0.498 |
-| 32 | 65 | 0 to 16 | 31.88310 | -0.365 | -85.4 | 5.0e-09 | 0.897 |
-| 64 | 65 | 0 to 8 | 63.62320 | -0.589 | -85.4 | 3.0e-09 | 1.650 |
+| 8 | 65 | 0 to 64 | 7.99017 | -0.123 | -89.2 | 3.0e-09 | 0.262 |
+| 16 | 65 | 0 to 32 | 15.96260 | -0.234 | -89.2 | 3.9e-09 | 0.512 |
+| 32 | 65 | 0 to 16 | 31.88250 | -0.367 | -89.2 | 2.9e-09 | 0.923 |
+| 64 | 65 | 0 to 8 | 63.62340 | -0.588 | -89.2 | 2.9e-09 | 1.697 |
 
 Check: the transfer is a straight line at every gain (best-fit distance under 1e-4 %): met.
 
-Made by `build/venv/bin/python -m elba.model_records linearity --run build/records_run/spec/model/tt` (`make model-linearity MODEL_RUN=build/records_run/spec/model/tt PYTHON=build/venv/bin/python`), from the model bench at tt in build/records_run/spec/model/tt, made by `signoff sim signoff/elba.toml model --corner tt -j 2 --samples 0 --out build/records_run` at commit 87e3042d3e2319660020ab3f15dae8096768ab60 with no uncommitted changes. The model took these parameters, read from its command.log:
+Made by `build/venv/bin/python -m elba.model_records linearity --run build/records_run/spec/model/tt` (`make model-linearity MODEL_RUN=build/records_run/spec/model/tt PYTHON=build/venv/bin/python`), from the model bench at tt in build/records_run/spec/model/tt, made by `signoff sim signoff/elba.toml model --corner tt -j 2 --samples 0 --out build/records_run` at commit 6a757fa52f8a358271d7b6348f1fad7c5293b55c with no uncommitted changes. The model took these parameters, read from its command.log:
 
 | Figure | Printed | Parameter | Value (V, V/V, Hz) |
 |---|---|---|---|
-| model_gain_g8 | 7.99012 | GAIN_8 | 7.99012 |
-| model_gain_g16 | 15.9629 | GAIN_16 | 15.9629 |
-| model_gain_g32 | 31.8831 | GAIN_32 | 31.8831 |
-| model_gain_g64 | 63.6232 | GAIN_64 | 63.6232 |
-| model_offset_uv | -13.6219 | OFFSET | -1.36219e-05 |
-| model_weight_0_uv | 123.199 | WEIGHT_0 | 0.000123199 |
-| model_weight_1_uv | 246.555 | WEIGHT_1 | 0.000246555 |
-| model_weight_2_uv | 493.718 | WEIGHT_2 | 0.000493718 |
-| model_weight_3_uv | 989.673 | WEIGHT_3 | 0.000989673 |
-| model_weight_4_uv | 1987.28 | WEIGHT_4 | 0.00198728 |
-| model_weight_5_uv | 3995.17 | WEIGHT_5 | 0.00399517 |
-| model_weight_6_uv | 7996.68 | WEIGHT_6 | 0.00799668 |
-| model_half_uv | 62.0444 | HALF | 6.20444e-05 |
-| model_residual_uv | -1.33161 | RESIDUAL | -1.33161e-06 |
-| model_noise_white_nv | 8.1872 | NOISE_WHITE | 8.1872e-09 |
-| model_noise_corner_hz | 11287 | NOISE_CORNER | 11287 |
+| model_gain_g8 | 7.99017 | GAIN_8 | 7.99017 |
+| model_gain_g16 | 15.9626 | GAIN_16 | 15.9626 |
+| model_gain_g32 | 31.8825 | GAIN_32 | 31.8825 |
+| model_gain_g64 | 63.6234 | GAIN_64 | 63.6234 |
+| model_offset_uv | -9.84447 | OFFSET | -9.84447e-06 |
+| model_weight_0_uv | 123.202 | WEIGHT_0 | 0.000123202 |
+| model_weight_1_uv | 246.56 | WEIGHT_1 | 0.00024656 |
+| model_weight_2_uv | 493.729 | WEIGHT_2 | 0.000493729 |
+| model_weight_3_uv | 989.709 | WEIGHT_3 | 0.000989709 |
+| model_weight_4_uv | 1987.36 | WEIGHT_4 | 0.00198736 |
+| model_weight_5_uv | 3995.33 | WEIGHT_5 | 0.00399533 |
+| model_weight_6_uv | 7997.01 | WEIGHT_6 | 0.00799701 |
+| model_half_uv | 62.0472 | HALF | 6.20472e-05 |
+| model_residual_uv | -1.3315 | RESIDUAL | -1.3315e-06 |
+| model_noise_white_nv | 8.18096 | NOISE_WHITE | 8.18096e-09 |
+| model_noise_corner_hz | 11177.6 | NOISE_CORNER | 11177.6 |
 <!-- end linearity -->
 
 <!-- record noise -->
 ## Noise at gain 64
 
-After one calibration, (OUT - REF)/G_64 is recorded for 0.2 s, one sample every 100 ns (2000000 samples, code 63). The density is a Welch estimate over 10 ms segments (100 Hz bins), and both columns are averaged over the bins within 25% of each frequency. At 1 kHz that is only four bins, so the record's figure there carries the scatter of a single 0.2 s record. The sized figure is the integral of NOISE_WHITE^2 (1 + NOISE_CORNER/f), with NOISE_WHITE = 8.1872 nV/rtHz and NOISE_CORNER = 11287 Hz, the model bench's white plus 1/f fit to the transistors' input noise in the same run.
+After one calibration, (OUT - REF)/G_64 is recorded for 0.2 s, one sample every 100 ns (2000000 samples, code 63). The density is a Welch estimate over 10 ms segments (100 Hz bins), and both columns are averaged over the bins within 25% of each frequency. At 1 kHz that is only four bins, so the record's figure there carries the scatter of a single 0.2 s record. The sized figure is the integral of NOISE_WHITE^2 (1 + NOISE_CORNER/f), with NOISE_WHITE = 8.18096 nV/rtHz and NOISE_CORNER = 11177.6 Hz, the model bench's white plus 1/f fit to the transistors' input noise in the same run.
 
 | Frequency (kHz) | Record (nV/rtHz) | Sized (nV/rtHz) |
 |---|---|---|
-| 1 | 33.00 | 28.21 |
-| 3 | 18.42 | 17.74 |
-| 10 | 12.13 | 11.92 |
-| 30 | 9.43 | 9.59 |
-| 100 | 8.68 | 8.63 |
-| 300 | 8.34 | 8.34 |
+| 1 | 32.83 | 28.06 |
+| 3 | 18.33 | 17.66 |
+| 10 | 12.09 | 11.88 |
+| 30 | 9.41 | 9.57 |
+| 100 | 8.67 | 8.62 |
+| 300 | 8.33 | 8.33 |
 
 | Band | Record (uV rms) | Sized (uV rms) | Difference (%) |
 |---|---|---|---|
-| 1 kHz to 500 kHz | 6.184 | 6.177 | +0.1 |
+| 1 kHz to 500 kHz | 6.176 | 6.168 | +0.1 |
 
 Check: the record's integral lies within 10% of the sized figure: met.
 
-Made by `build/venv/bin/python -m elba.model_records noise --run build/records_run/spec/model/tt` (`make model-noise MODEL_RUN=build/records_run/spec/model/tt PYTHON=build/venv/bin/python`), from the model bench at tt in build/records_run/spec/model/tt, made by `signoff sim signoff/elba.toml model --corner tt -j 2 --samples 0 --out build/records_run` at commit 87e3042d3e2319660020ab3f15dae8096768ab60 with no uncommitted changes. The model took these parameters, read from its command.log:
+Made by `build/venv/bin/python -m elba.model_records noise --run build/records_run/spec/model/tt` (`make model-noise MODEL_RUN=build/records_run/spec/model/tt PYTHON=build/venv/bin/python`), from the model bench at tt in build/records_run/spec/model/tt, made by `signoff sim signoff/elba.toml model --corner tt -j 2 --samples 0 --out build/records_run` at commit 6a757fa52f8a358271d7b6348f1fad7c5293b55c with no uncommitted changes. The model took these parameters, read from its command.log:
 
 | Figure | Printed | Parameter | Value (V, V/V, Hz) |
 |---|---|---|---|
-| model_gain_g8 | 7.99012 | GAIN_8 | 7.99012 |
-| model_gain_g16 | 15.9629 | GAIN_16 | 15.9629 |
-| model_gain_g32 | 31.8831 | GAIN_32 | 31.8831 |
-| model_gain_g64 | 63.6232 | GAIN_64 | 63.6232 |
-| model_offset_uv | -13.6219 | OFFSET | -1.36219e-05 |
-| model_weight_0_uv | 123.199 | WEIGHT_0 | 0.000123199 |
-| model_weight_1_uv | 246.555 | WEIGHT_1 | 0.000246555 |
-| model_weight_2_uv | 493.718 | WEIGHT_2 | 0.000493718 |
-| model_weight_3_uv | 989.673 | WEIGHT_3 | 0.000989673 |
-| model_weight_4_uv | 1987.28 | WEIGHT_4 | 0.00198728 |
-| model_weight_5_uv | 3995.17 | WEIGHT_5 | 0.00399517 |
-| model_weight_6_uv | 7996.68 | WEIGHT_6 | 0.00799668 |
-| model_half_uv | 62.0444 | HALF | 6.20444e-05 |
-| model_residual_uv | -1.33161 | RESIDUAL | -1.33161e-06 |
-| model_noise_white_nv | 8.1872 | NOISE_WHITE | 8.1872e-09 |
-| model_noise_corner_hz | 11287 | NOISE_CORNER | 11287 |
+| model_gain_g8 | 7.99017 | GAIN_8 | 7.99017 |
+| model_gain_g16 | 15.9626 | GAIN_16 | 15.9626 |
+| model_gain_g32 | 31.8825 | GAIN_32 | 31.8825 |
+| model_gain_g64 | 63.6234 | GAIN_64 | 63.6234 |
+| model_offset_uv | -9.84447 | OFFSET | -9.84447e-06 |
+| model_weight_0_uv | 123.202 | WEIGHT_0 | 0.000123202 |
+| model_weight_1_uv | 246.56 | WEIGHT_1 | 0.00024656 |
+| model_weight_2_uv | 493.729 | WEIGHT_2 | 0.000493729 |
+| model_weight_3_uv | 989.709 | WEIGHT_3 | 0.000989709 |
+| model_weight_4_uv | 1987.36 | WEIGHT_4 | 0.00198736 |
+| model_weight_5_uv | 3995.33 | WEIGHT_5 | 0.00399533 |
+| model_weight_6_uv | 7997.01 | WEIGHT_6 | 0.00799701 |
+| model_half_uv | 62.0472 | HALF | 6.20472e-05 |
+| model_residual_uv | -1.3315 | RESIDUAL | -1.3315e-06 |
+| model_noise_white_nv | 8.18096 | NOISE_WHITE | 8.18096e-09 |
+| model_noise_corner_hz | 11177.6 | NOISE_CORNER | 11177.6 |
 <!-- end noise -->
 
 <!-- record calibration -->
@@ -91,73 +91,72 @@ Made by `build/venv/bin/python -m elba.model_records noise --run build/records_r
 
 | Code less ideal | Runs |
 |---|---|
-| -1 | 154 |
-| 0 | 1724 |
-| 1 | 122 |
+| -1 | 153 |
+| 0 | 1726 |
+| 1 | 121 |
 
 | Code spread over a plant's runs | Plants |
 |---|---|
-| 0 | 96 |
-| 1 | 104 |
+| 0 | 95 |
+| 1 | 105 |
 
 | Residual offset | uV |
 |---|---|
-| mean | +0.77 |
+| mean | +0.71 |
 | standard deviation | 42.51 |
-| lowest | -104.43 |
-| highest | +120.66 |
+| lowest | -102.89 |
+| highest | +116.74 |
 
 Residual offset (uV) over every run:
 
 ![Histogram of the residual offset](plots/model_calibration.png)
 
 ```
--110 to -100 |     3 #
- -100 to -90 |     8 ##
-  -90 to -80 |    27 ######
-  -80 to -70 |    53 ###########
-  -70 to -60 |    83 #################
-  -60 to -50 |    88 ###################
-  -50 to -40 |   139 #############################
-  -40 to -30 |   124 ##########################
-  -30 to -20 |   144 ##############################
-  -20 to -10 |   190 ########################################
-    -10 to 0 |   110 #######################
-     0 to 10 |   168 ###################################
-    10 to 20 |   144 ##############################
-    20 to 30 |   182 ######################################
-    30 to 40 |   102 #####################
-    40 to 50 |   135 ############################
-    50 to 60 |   147 ###############################
-    60 to 70 |    74 ################
-    70 to 80 |    47 ##########
-    80 to 90 |    18 ####
-   90 to 100 |     7 #
-  100 to 110 |     4 #
+-110 to -100 |     1 
+ -100 to -90 |    11 ##
+  -90 to -80 |    28 ######
+  -80 to -70 |    52 ###########
+  -70 to -60 |    80 ################
+  -60 to -50 |   103 #####################
+  -50 to -40 |   120 ########################
+  -40 to -30 |   119 ########################
+  -30 to -20 |   153 ###############################
+  -20 to -10 |   180 #####################################
+    -10 to 0 |   100 ####################
+     0 to 10 |   197 ########################################
+    10 to 20 |   126 ##########################
+    20 to 30 |   175 ####################################
+    30 to 40 |   114 #######################
+    40 to 50 |   163 #################################
+    50 to 60 |   131 ###########################
+    60 to 70 |    60 ############
+    70 to 80 |    55 ###########
+    80 to 90 |    17 ###
+   90 to 100 |    10 ##
+  100 to 110 |     3 #
   110 to 120 |     2 
-  120 to 130 |     1 
 ```
 
-Check: every final code within one step of the ideal code, and every residual offset within the specification's 250 uV (largest 120.7 uV): met.
+Check: every final code within one step of the ideal code, and every residual offset within the specification's 250 uV (largest 116.7 uV): met.
 
-Made by `build/venv/bin/python -m elba.model_records calibration --run build/records_run/spec/model/tt` (`make model-calibration MODEL_RUN=build/records_run/spec/model/tt PYTHON=build/venv/bin/python`), from the model bench at tt in build/records_run/spec/model/tt, made by `signoff sim signoff/elba.toml model --corner tt -j 2 --samples 0 --out build/records_run` at commit 87e3042d3e2319660020ab3f15dae8096768ab60 with no uncommitted changes. The model took these parameters, read from its command.log:
+Made by `build/venv/bin/python -m elba.model_records calibration --run build/records_run/spec/model/tt` (`make model-calibration MODEL_RUN=build/records_run/spec/model/tt PYTHON=build/venv/bin/python`), from the model bench at tt in build/records_run/spec/model/tt, made by `signoff sim signoff/elba.toml model --corner tt -j 2 --samples 0 --out build/records_run` at commit 6a757fa52f8a358271d7b6348f1fad7c5293b55c with no uncommitted changes. The model took these parameters, read from its command.log:
 
 | Figure | Printed | Parameter | Value (V, V/V, Hz) |
 |---|---|---|---|
-| model_gain_g8 | 7.99012 | GAIN_8 | 7.99012 |
-| model_gain_g16 | 15.9629 | GAIN_16 | 15.9629 |
-| model_gain_g32 | 31.8831 | GAIN_32 | 31.8831 |
-| model_gain_g64 | 63.6232 | GAIN_64 | 63.6232 |
-| model_offset_uv | -13.6219 | OFFSET | -1.36219e-05 |
-| model_weight_0_uv | 123.199 | WEIGHT_0 | 0.000123199 |
-| model_weight_1_uv | 246.555 | WEIGHT_1 | 0.000246555 |
-| model_weight_2_uv | 493.718 | WEIGHT_2 | 0.000493718 |
-| model_weight_3_uv | 989.673 | WEIGHT_3 | 0.000989673 |
-| model_weight_4_uv | 1987.28 | WEIGHT_4 | 0.00198728 |
-| model_weight_5_uv | 3995.17 | WEIGHT_5 | 0.00399517 |
-| model_weight_6_uv | 7996.68 | WEIGHT_6 | 0.00799668 |
-| model_half_uv | 62.0444 | HALF | 6.20444e-05 |
-| model_residual_uv | -1.33161 | RESIDUAL | -1.33161e-06 |
-| model_noise_white_nv | 8.1872 | NOISE_WHITE | 8.1872e-09 |
-| model_noise_corner_hz | 11287 | NOISE_CORNER | 11287 |
+| model_gain_g8 | 7.99017 | GAIN_8 | 7.99017 |
+| model_gain_g16 | 15.9626 | GAIN_16 | 15.9626 |
+| model_gain_g32 | 31.8825 | GAIN_32 | 31.8825 |
+| model_gain_g64 | 63.6234 | GAIN_64 | 63.6234 |
+| model_offset_uv | -9.84447 | OFFSET | -9.84447e-06 |
+| model_weight_0_uv | 123.202 | WEIGHT_0 | 0.000123202 |
+| model_weight_1_uv | 246.56 | WEIGHT_1 | 0.00024656 |
+| model_weight_2_uv | 493.729 | WEIGHT_2 | 0.000493729 |
+| model_weight_3_uv | 989.709 | WEIGHT_3 | 0.000989709 |
+| model_weight_4_uv | 1987.36 | WEIGHT_4 | 0.00198736 |
+| model_weight_5_uv | 3995.33 | WEIGHT_5 | 0.00399533 |
+| model_weight_6_uv | 7997.01 | WEIGHT_6 | 0.00799701 |
+| model_half_uv | 62.0472 | HALF | 6.20472e-05 |
+| model_residual_uv | -1.3315 | RESIDUAL | -1.3315e-06 |
+| model_noise_white_nv | 8.18096 | NOISE_WHITE | 8.18096e-09 |
+| model_noise_corner_hz | 11177.6 | NOISE_CORNER | 11177.6 |
 <!-- end calibration -->
