@@ -428,6 +428,6 @@ These changes came from the cases above and from failures met while building. Th
      - none seen
      - system at every corner
    * - MP0 in the bleeds' fingers behind a copy of MC3 on PCAS, the bleeds at 5.7 times MP0
-     - offset walked with temperature at a held code
+     - E13, the offset walked with temperature at a held code
      - 10 uA more bias current
      - drift (offset_temperature_moved)

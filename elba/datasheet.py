@@ -351,13 +351,13 @@ def temperature_move(runs):
     if not moves:
         raise DatasheetError(f"no drift figure at {case.corner} {dict(case.params)} equals its row's {value:g} uV")
     calibrated, read, gain = moves[0].groups()
-    where = case.corner + "".join(f", {level} V rail" for key, level in case.params if key == "vrail")
+    where = case.corner + "".join(f" with a {level} V rail" for key, level in case.params if key == "vrail")
     if not case.nominal:
-        where += f", draw {case.sample}"
-    return (f"After a temperature move with the code held, the offset is at most {abs(value):.4g} uV: "
-            f"{value:.4g} uV at {where}, calibrated at {calibrated} C and read at {read} C, at gain {gain} "
-            f"(offset_temperature_moved at five corners and offset_temperature_moved_mismatch over "
-            f"the draws at tt, both rail ends).")
+        where += f" (draw {case.sample})"
+    return (f"After a temperature move with the code held, the largest offset is {value:.4g} uV, at {where}, "
+            f"calibrated at {calibrated} C and read at {read} C at gain {gain}. It is the worst of "
+            f"offset_temperature_moved (five corners) and offset_temperature_moved_mismatch (the draws at tt), "
+            f"both at both rail ends, against the specification's 250 uV after calibration.")
 
 
 def characteristics_table(runs, limits, source):

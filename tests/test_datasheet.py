@@ -110,15 +110,15 @@ def test_temperature_move(workspace):
     # The draw is the worst; then, with the draw made small, the nominal ss_hot run
     assert generate(workspace) == 0
     text = (workspace / "datasheet.md").read_text()
-    assert ("the offset is at most 106.2 uV: -106.2 uV at tt, 0.8 V rail, draw 1, calibrated at 110 C and read at 0 C, "
-            "at gain 64 (") in text
+    assert ("the largest offset is -106.2 uV, at tt with a 0.8 V rail (draw 1), calibrated at 110 C and read at 0 C "
+            "at gain 64. ") in text
     values = workspace / "run" / "spec" / "values.csv"
     values.write_text(values.read_text().replace("sample 1,-106.2,", "sample 1,-20,"))
     log = workspace / "run" / "spec" / "drift" / "tt_vrail_0.8_sample_1" / "run.log"
     log.write_text(log.read_text().replace("-106.2", "-20"))
     assert generate(workspace) == 0
     text = (workspace / "datasheet.md").read_text()
-    assert "at most 90 uV: -90 uV at ss_hot, 1.0 V rail, calibrated at 110 C and read at 0 C, at gain 8 (" in text
+    assert "the largest offset is -90 uV, at ss_hot with a 1.0 V rail, calibrated at 110 C and read at 0 C at gain 8. " in text
 
 
 def test_temperature_move_needs_its_figure(workspace, capsys):
