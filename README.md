@@ -119,7 +119,7 @@ SIGNOFF OPEN elba (not signed off): 2 passed; open: spec; not applicable: logic,
 SIGNOFF PASS elba_ota: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 9300bf3, the circuit of the table's run, with the extracted OTA) met every row at all eight crossings. The tightest were phase_margin_g8 at 52.3 deg (ff, 0 C, 1.62 V, low passives, 1.0 V rail), the mirror pole ratio at 3.21 (ff, 110 C, 1.62 V), comparator_recovery_up at 3.48 us and load_term_g8 at 15.8 uV.
+The crossings of the specification's ranges (slow and cold at the high supply, fast and hot at the low supply, the passives against the transistors, and low supply and cold with a 1.0 V rail) are run outside CI by `make crossings`, which writes every figure, misses too, to doc/crossings.md. Its last run (commit 9a79b5e, the circuit of the table's run, with the extracted OTA) met every row at all eight crossings, the drift rows with them. The tightest were phase_margin_g8 at 52.3 deg and the mirror pole ratio at 4.04 (both ss, 0 C, 1.62 V, low passives), comparator_recovery_up at 3.46 us (ff, 110 C, 1.98 V, high passives), load_term_g8 at 15.8 uV (ff, 0 C, 1.62 V, low passives, 1.0 V rail) and offset_temperature_moved at 118.0 uV (ff, 1.98 V, high passives).
 
 Four planted faults are applied to copies by `signoff run`, and each is caught. A gain-8 tap one unit late makes gain 8 read 12.5 % high in the modes run (reading_error_g8_after_gain_change). The DAC's MSB drawn with bit 5's 32 units moves the model's bit 6 weight and shrinks the trim range below 6.5 mV (trim_range_high). The search register clocked on the falling edge decides each bit before the comparator has settled, and the logic bench counts the failures (logic_bench). The layout fault wires the drain of one unit of M1 to the MIR track, and LVS catches it in the OTA's own configuration. The fault that the plan first named for the network, OUT sensed on the OTA side of Sf, moves the gain rows by only about 1 % and is not caught; doc/failures has the runs.
 
@@ -134,7 +134,7 @@ make test    # pytest on the measurements and the logic, then the whole sign-off
 
 `make test` ends with `signoff run signoff/elba.toml` and `signoff run signoff/elba_ota.toml`. The second configuration holds the drawn OTA alone: DRC, LVS, its extraction, its own noise row and the layout's planted fault. `make layout` draws the OTA (build/layout/elba_ota.gds), has signoff extract it, and merges the extraction's parallel fingers for the benches (doc/layout.md). `make layout-plot` redraws the picture above from the GDS with KLayout's Python module ($PYTHON_EXE). signoff is a tool the project needs; it is installed on the design machines and is not part of this repository. Only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending a run ends in SIGNOFF OPEN, which is not a sign-off. The list holds the trim DAC loop's two rows now.
 
-The last CI run (`.ci/run` in a clean clone on 8 cores, commit 284e260, with both configurations) took 857 s from start to end, and its release run 853 s more. The table's figures are from the release run, and equal those of the CI run. A whole-circuit run on the extracted OTA takes about 15 core-seconds (106 core-seconds for the seven system runs of `signoff sim signoff/elba.toml system --corner tt --samples 0 -j 7`), the model bench about 46 s a corner and the flow about a minute.
+On 8 cores the sign-off run of commit a9dc8ad took 1406 s for elba's rows and 35 s for the OTA's own configuration. The comparator bench is the longest: each of its ten runs took 2 to 11 minutes, since its fine DC sweeps of the open-loop comparator need hundreds of Newton iterations a point. A whole-circuit run on the extracted OTA takes about 15 core-seconds (106 core-seconds for the seven system runs of `signoff sim signoff/elba.toml system --corner tt --samples 0 -j 7` at commit 4931909), a drift run about 13, the model bench about 46 s a corner and the flow about a minute.
 
 The other tools are ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts ($FLOW_HOME) and the SKY130 kit under $PDK_ROOT. Python needs numpy, scipy, pytest and matplotlib (requirements.txt; matplotlib only for the plots). `.ci/run` installs them into a venv of its own and runs `make test`.
 

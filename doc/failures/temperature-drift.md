@@ -2,7 +2,7 @@
 
 ELBA calibrates once, at enable, and then holds its trim code while the die heats or cools anywhere in 0 to 110 C. The drift bench (benches/drift.sp) calibrates at one end of that range with the product's search, one operating point a bit, holds the code and reads the offset at gains 8 and 64 at both ends. Its rows, offset_temperature_moved at the five corners and offset_temperature_moved_mismatch over 20 draws at tt, keep the specification's 250 uV.
 
-On the fourth cut both rows missed. `signoff sim signoff/elba.toml drift --samples 20` on commit be55b54 (extracted OTA, rest schematic) gave -296.7 uV at ss with a 1.0 V rail, calibrated at 0 C and read at 110 C, and -526.1 uV worst of the 40 draws at tt, with a sigma of 191 uV over the draws at gain 8.
+On the fourth cut both rows missed. `signoff sim signoff/elba.toml drift --samples 20` on commit be55b54 (extracted OTA, rest schematic) gave -296.7 uV at ss with a 1.0 V rail, calibrated at 0 C and read at 110 C at gain 8, and -526.1 uV worst of the 40 draws at tt. Calibrated at 0 C and read at 110 C at gain 8 with a 0.8 V rail, the draws at tt spread with a sigma of 191 uV.
 
 ## Causes
 
@@ -33,4 +33,4 @@ Attempt 6 keeps M3 and M4 as drawn (90 / 0.25 um, 3.4 times M6's density), which
 
 ## On the drawn core
 
-The design takes attempt 6. Its OTA is the drawn one, and `signoff sim signoff/elba.toml drift --samples 20` on the extraction gave 127.4 uV at worst without draws (ff, 1.0 V rail, calibrated at 110 C and read at 0 C, gain 8) and 135.2 uV worst of the 40 draws at tt. `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20` gave common_mode_shift_g8 at 85.5 uV (mean 33.6 uV and sigma 17.3 uV over the 20 draws). The whole `signoff run signoff/elba.toml` on this design then met every row that has a bench, with mirror_pole_ratio at 4.55 at worst (3.05 before, at ff_hot), since M3 no longer loses a third of its current when hot.
+The design takes attempt 6. Its OTA is the drawn one, and `signoff sim signoff/elba.toml drift --samples 20` on the extraction gave 127.4 uV at worst without draws (ff, 1.0 V rail, calibrated at 110 C and read at 0 C, gain 8) and 135.2 uV worst of the 40 draws at tt. `signoff sim signoff/elba.toml gain --corner ss_cold --samples 20` gave common_mode_shift_g8 at 85.5 uV (mean 33.6 uV and sigma 17.3 uV over the 20 draws). The whole `signoff run signoff/elba.toml` on this design then met every row that has a bench, with mirror_pole_ratio at 4.55 at worst (3.05 before, at ff_hot), since M3 no longer loses a third of its current when hot. In that run the drift bench's search, one operating point a bit with CLK low, found the whole-circuit search's code (system bench, gain 64) at seven of the eight cold and hot corner and rail cases, and one code higher at ff_hot with a 1.0 V rail (65 against 64).
