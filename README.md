@@ -2,7 +2,7 @@
 
 ELBA is a low-noise programmable-gain amplifier for on-die current telemetry on SKY130. It reads the millivolt drop across a current shunt in a 0.8 to 1.0 V core rail, amplifies it by 8, 16, 32 or 64 around a 0.9 V reference, and drives a 1.8 V ADC. At every enable it trims its own input offset: the loop opens, the OTA becomes a comparator, and a successive-approximation search sets a 7-bit current DAC that steers an auxiliary input pair.
 
-The amplifier is a resistive difference amplifier of res_high_po units around a two-stage Miller OTA. The OTA has an nfet_01v8_lvt input pair, a standard-Vt pfet mirror under a low-voltage lvt cascode, lvt bleed sources that feed the cascode's sources, and a wide standard-Vt second stage. The bleeds copy a diode in the bias that sits behind a copy of the cascode, so the copy holds at every temperature and the mirror keeps its share of the pair's current. The calibration found at enable therefore holds when the junction moves anywhere in 0 to 110 C afterwards. The feedback taps are Kelvin connected, so the tap switches stay out of the gain. The calibration logic is SystemVerilog, run in ngspice through d_cosim with Icarus.
+The amplifier is a resistive difference amplifier of res_high_po units around a two-stage Miller OTA. The OTA has an nfet_01v8_lvt input pair, a standard-Vt pfet mirror under a low-voltage lvt cascode, lvt bleed sources that feed the cascode's sources, and a wide standard-Vt second stage. The bleeds mirror a diode in the bias that sits behind a replica of the cascode, so their current keeps its ratio at every temperature and the mirror keeps its share of the pair's current. The calibration found at enable therefore holds when the junction moves anywhere in 0 to 110 C afterwards. The feedback taps are Kelvin connected, so the tap switches stay out of the gain. The calibration logic is SystemVerilog, run in ngspice through d_cosim with Icarus.
 
 This is the fifth cut. Every row of the specification that has a bench is met, and the two rows of the trim DAC's reference loop (its phase margin and its start-up) have no bench yet and stand in signoff/pending. The OTA core is drawn in Magic in common centroid, clean in both of the kit's DRC decks and matched by LVS, and every bench of the whole circuit simulates its extraction at every corner, both rail ends and over its draws. The trim DAC, the feedback network and the bias stay schematic. A real-number SystemVerilog model of gain, offset, trim DAC and noise takes its parameters from block runs at each corner and agrees with the transistors on the final calibration code. elba_cal has its own testbench and reset test around the model, and goes through the stock OpenROAD flow on sky130hd. doc/datasheet.md is the datasheet, with the noise budget by device.
 
