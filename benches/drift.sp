@@ -28,8 +28,10 @@ foreach calibrated 0 110
     set moved = 0
   end
 
-  * search with the loop open, MSB first: the trial sets the bit, and SIGN_N high keeps it
+  * search at gain 64 with the loop open, MSB first: the trial sets the bit, and SIGN_N high keeps it
   alterparam cal = 1
+  alterparam gsel1 = 1
+  alterparam gsel0 = 1
   let code = 0
   foreach trial_bit 6 5 4 3 2 1 0
     let trial = code + 2^$trial_bit

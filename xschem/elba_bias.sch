@@ -137,8 +137,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 500 -310 0 0 {name=l35 sig_type=std_logic lab=PCAS}
 C {devices/lab_pin.sym} 540 -310 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -365 0 1 {name=l37 sig_type=std_logic lab=PB0}
-T {replica of MC3 at its current density: MP0's drain sits} 200 -200 0 0 0.25 0.25 {}
-T {at the bleeds' drains, so their copy holds from 0 to 110 C} 200 -180 0 0 0.25 0.25 {}
+T {replica of MC3 on PCAS, near its current density: MP0's drain sits at} 200 -200 0 0 0.25 0.25 {}
+T {the bleeds' drains except at ff and 110 C, where MCB runs out of Vds} 200 -180 0 0 0.25 0.25 {}
 N 540 -390 540 -340 {}
 N 540 -280 540 -130 {}
 N 500 -420 460 -420 {}
